@@ -1,0 +1,127 @@
+* lou_ctrl: clock-driven timing for one access
+.subckt lou_ctrl CLK CENL WENL LE PCHB WLEN WE SAE QLE VDD VSS
+
+* CLOCK DELAYS
+* C1, C2 and C3 follow CLK by one, two and three long-channel inverter pairs.
+* The falling edge walks down them: QLE on CLK, then SAE, WLEN and WE on C1,
+* then PCHB on C2, and LE opens on C3.
+XD1AN C1B CLK VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XD1AP C1B CLK VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XD1BN C1 C1B VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XD1BP C1 C1B VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XD2AN C2B C1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XD2AP C2B C1 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XD2BN C2 C2B VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XD2BP C2 C2B VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XD3AN C3B C2 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XD3AP C3B C2 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XD3BN C3 C3B VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XD3BP C3 C3B VDD NW sg13_lv_pmos w=0.60u l=0.40u
+
+* SENSE DELAY
+* Eight inverters from CLK set SAE after the data-line split reaches 120 mV.
+XS1N H1 CLK VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS1P H1 CLK VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS2N H2 H1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS2P H2 H1 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS3N H3 H2 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS3P H3 H2 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS4N H4 H3 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS4P H4 H3 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS5N H5 H4 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS5P H5 H4 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS6N H6 H5 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS6P H6 H5 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS7N H7 H6 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS7P H7 H6 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS8N CH H7 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS8P CH H7 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+
+* MODE
+* RD = !CENL & WENL, WR = !CENL & !WENL
+XWIN WENLB WENL VSS PW sg13_lv_nmos w=0.30u l=0.13u
+XWIP WENLB WENL VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XRDNA RD CENL VSS PW sg13_lv_nmos w=0.40u l=0.13u
+XRDNB RD WENLB VSS PW sg13_lv_nmos w=0.40u l=0.13u
+XRDPA RD CENL RDM NW sg13_lv_pmos w=0.80u l=0.13u
+XRDPB RDM WENLB VDD NW sg13_lv_pmos w=0.80u l=0.13u
+XWRNA WR CENL VSS PW sg13_lv_nmos w=0.40u l=0.13u
+XWRNB WR WENL VSS PW sg13_lv_nmos w=0.40u l=0.13u
+XWRPA WR CENL WRM NW sg13_lv_pmos w=0.80u l=0.13u
+XWRPB WRM WENL VDD NW sg13_lv_pmos w=0.80u l=0.13u
+
+* PRECHARGE
+* PCHB = !CENL & (CLK | C2): rises with CLK, falls after C2
+XPON ORB CLK VSS PW sg13_lv_nmos w=0.40u l=0.13u
+XPON2 ORB C2 VSS PW sg13_lv_nmos w=0.40u l=0.13u
+XPOP ORB CLK POM NW sg13_lv_pmos w=1.20u l=0.13u
+XPOP2 POM C2 VDD NW sg13_lv_pmos w=1.20u l=0.13u
+XPAN PI CENL VSS PW sg13_lv_nmos w=0.60u l=0.13u
+XPAN2 PI ORB VSS PW sg13_lv_nmos w=0.60u l=0.13u
+XPAP PI CENL PAM NW sg13_lv_pmos w=1.80u l=0.13u
+XPAP2 PAM ORB VDD NW sg13_lv_pmos w=1.80u l=0.13u
+* two-stage buffer for 27 um of precharge gates and 100 um of wire
+XPB1N PIB PI VSS PW sg13_lv_nmos w=0.80u l=0.13u
+XPB1P PIB PI VDD NW sg13_lv_pmos w=1.60u l=0.13u
+XPB2N PCHB PIB VSS PW sg13_lv_nmos w=2.40u l=0.13u
+XPB2P PCHB PIB VDD NW sg13_lv_pmos w=4.80u l=0.13u
+
+* WORDLINE ENABLE
+* WLEN = !CENL & C1
+XWLN WI CENL VSS PW sg13_lv_nmos w=0.60u l=0.13u
+XWLN2 WI C1B VSS PW sg13_lv_nmos w=0.60u l=0.13u
+XWLP WI CENL WLM NW sg13_lv_pmos w=1.80u l=0.13u
+XWLP2 WLM C1B VDD NW sg13_lv_pmos w=1.80u l=0.13u
+XWB1N WIB WI VSS PW sg13_lv_nmos w=0.80u l=0.13u
+XWB1P WIB WI VDD NW sg13_lv_pmos w=1.60u l=0.13u
+XWB2N WLEN WIB VSS PW sg13_lv_nmos w=2.40u l=0.13u
+XWB2P WLEN WIB VDD NW sg13_lv_pmos w=4.80u l=0.13u
+
+* WRITE ENABLE
+* WE = WR & C1
+XWEN WEI WR WEM PW sg13_lv_nmos w=0.80u l=0.13u
+XWEN2 WEM C1 VSS PW sg13_lv_nmos w=0.80u l=0.13u
+XWEP WEI WR VDD NW sg13_lv_pmos w=0.80u l=0.13u
+XWEP2 WEI C1 VDD NW sg13_lv_pmos w=0.80u l=0.13u
+XWEIN WE WEI VSS PW sg13_lv_nmos w=1.20u l=0.13u
+XWEIP WE WEI VDD NW sg13_lv_pmos w=2.40u l=0.13u
+
+* SENSE ENABLE
+* SAE = RD & C1 & CH
+XSEN SEI RD SEM1 PW sg13_lv_nmos w=1.20u l=0.13u
+XSEN2 SEM1 C1 SEM2 PW sg13_lv_nmos w=1.20u l=0.13u
+XSEN3 SEM2 CH VSS PW sg13_lv_nmos w=1.20u l=0.13u
+XSEP SEI RD VDD NW sg13_lv_pmos w=0.80u l=0.13u
+XSEP2 SEI C1 VDD NW sg13_lv_pmos w=0.80u l=0.13u
+XSEP3 SEI CH VDD NW sg13_lv_pmos w=0.80u l=0.13u
+XSEIN SAE SEI VSS PW sg13_lv_nmos w=1.50u l=0.13u
+XSEIP SAE SEI VDD NW sg13_lv_pmos w=3.00u l=0.13u
+
+* OUTPUT LATCH ENABLE
+* QLE = RD & CLK & SAE delayed by two inverters, so SO has resolved
+XQD1N SD1 SAE VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XQD1P SD1 SAE VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XQD2N SD2 SD1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XQD2P SD2 SD1 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XQLN QLI RD QLM1 PW sg13_lv_nmos w=0.80u l=0.13u
+XQLN2 QLM1 SD2 QLM2 PW sg13_lv_nmos w=0.80u l=0.13u
+XQLN3 QLM2 CLK VSS PW sg13_lv_nmos w=0.80u l=0.13u
+XQLP QLI RD VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XQLP2 QLI SD2 VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XQLP3 QLI CLK VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XQLIN QLE QLI VSS PW sg13_lv_nmos w=1.00u l=0.13u
+XQLIP QLE QLI VDD NW sg13_lv_pmos w=2.00u l=0.13u
+
+* LATCH ENABLE
+* LE = !(CLK | C3). CLK sits next to the output, so the latches close within
+* one gate of the rising edge and the 0.2 ns hold is met.
+XLEN LE CLK VSS PW sg13_lv_nmos w=1.20u l=0.13u
+XLEN2 LE C3 VSS PW sg13_lv_nmos w=1.20u l=0.13u
+XLEP LE CLK LEM NW sg13_lv_pmos w=4.00u l=0.13u
+XLEP2 LEM C3 VDD NW sg13_lv_pmos w=4.00u l=0.13u
+
+* RING TIES
+* n+ ring 0.3 um wide round a 20 x 3 um well, 46 um long: 9 ohm
+XTN NW VDD ntap1 R=9 w=0.3u l=46u
+XTP PW VSS ptap1 R=9 w=0.3u l=46u
+.ends lou_ctrl

@@ -1,0 +1,27 @@
+* lou_latch: input latch, transparent while LE is high
+.subckt lou_latch D LE Q QB VDD VSS
+
+* enable complement
+XEN LEB LE VSS PW sg13_lv_nmos w=0.30u l=0.13u
+XEP LEB LE VDD NW sg13_lv_pmos w=0.60u l=0.13u
+
+* input gate
+XGN D LE X PW sg13_lv_nmos w=0.40u l=0.13u
+XGP D LEB X NW sg13_lv_pmos w=0.60u l=0.13u
+
+* storage and outputs
+* 0.6/1.2 outputs each drive two decoder gates and about 30 um of wire
+XB0N QB X VSS PW sg13_lv_nmos w=0.60u l=0.13u
+XB0P QB X VDD NW sg13_lv_pmos w=1.20u l=0.13u
+XB1N Q QB VSS PW sg13_lv_nmos w=0.60u l=0.13u
+XB1P Q QB VDD NW sg13_lv_pmos w=1.20u l=0.13u
+
+* feedback gate
+XFN Q LEB X PW sg13_lv_nmos w=0.20u l=0.13u
+XFP Q LE X NW sg13_lv_pmos w=0.30u l=0.13u
+
+* ring ties
+* n+ ring 0.3 um wide round a 3.0 x 1.2 um well, 8.4 um long: 49 ohm
+XTN NW VDD ntap1 R=49 w=0.3u l=8.4u
+XTP PW VSS ptap1 R=49 w=0.3u l=8.4u
+.ends lou_latch
