@@ -1,0 +1,30 @@
+CONFIG := signoff/louram.toml
+PYTHON ?= python3
+
+.PHONY: all checker test unit stim signoff pending
+
+all: checker
+
+# Checkerboard on the whole macro at the typical corner
+checker:
+	signoff sim $(CONFIG) checker --corner tt
+
+stim:
+	$(PYTHON) -m measure.stimulus
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# signoff runs every configuration; the pending list is printed whatever it says
+test: unit
+	status=0; \
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending

@@ -1,0 +1,12 @@
+* access: alternate reads of opposite words on column 15
+.include $ROOT/benches/macro.inc
+.include $ROOT/benches/stim/access.inc
+
+.control
+save v(clk) v(q0) v(q1) v(q2) v(q3)
+tran 50p 70n
+set wr_vecnames
+set wr_singlescale
+wrdata pins.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+.endc
+.end
