@@ -8,5 +8,6 @@ tran 50p 70n
 set wr_vecnames
 set wr_singlescale
 wrdata pins.txt v(clk) v(q0) v(q1) v(q2) v(q3)
+rusage time
 .endc
 .end

@@ -10,5 +10,6 @@ set wr_singlescale
 wrdata supply.txt i(vddm)
 * cycles 2 to 11, after the first write and read have settled the array
 echo "window 30e-9 130e-9" > supply_window.txt
+rusage time
 .endc
 .end

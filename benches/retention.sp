@@ -50,5 +50,6 @@ while index < length(supplies)
 
   let index = index + 1
 end
+rusage time
 .endc
 .end

@@ -3,9 +3,10 @@
 .include $ROOT/benches/sense_offset.inc
 
 * SHORT READ
-* Row 15, column 15 holds a 1 from the start, and the first rising edge at 10 ns
-* reads address 63, so DL stays high and DLB falls.
-VIN_CLK in_clk 0 PWL(0 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0)
+* Row 15, column 15 holds a 1 from the start, and the rising edge at 1 ns reads
+* address 63, so DL stays high and DLB falls. The operating point is the precharged
+* idle state, so no idle cycle is simulated ahead of the edge.
+VIN_CLK in_clk 0 PWL(0 0 0.95n 0 1.05n {vdd})
 VIN_CEN in_cen 0 0
 VIN_WEN in_wen 0 {vdd}
 VIN_A0 in_a0 0 {vdd}
@@ -22,13 +23,13 @@ VIN_D3 in_d3 0 0
 
 .control
 save v(vdd) v(xdut.sae) v(xdut.xbit3.dl) v(xdut.xbit3.dlb) v(xdut.xbit3.bl3) v(xdut.xbit3.blb3) v(so_off) v(half_off) v(vdd_off)
-tran 50p 16n
+tran 50p 5n
 
 * SPLIT AT SAE
 let half = v(vdd)[0] / 2
 let t_sae = -1
 meas tran t_sae when v(xdut.sae)=$&half rise=1
-if t_sae < 10n
+if t_sae < 1n
   echo "sense: SAE never rose after the clock edge"
   quit 1
 end
@@ -50,5 +51,6 @@ alter VDRV dc=0
 .include $ROOT/benches/sense_offset.control
 let offset_per_split = offset_mv_off / $split_keep
 echo offset_per_split = $&offset_per_split
+rusage time
 .endc
 .end

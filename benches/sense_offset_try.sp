@@ -13,5 +13,6 @@
 .control
 set num_threads=1
 .include sense_offset.control
+rusage time
 .endc
 .end

@@ -37,5 +37,6 @@ alter rq 1e12
 alter rqb 1e-2
 dc vqb $low $high $step
 wrdata snm_qb.dat v(xc.q) v(xc.qb) v(vdd)
+rusage time
 .endc
 .end

@@ -10,5 +10,6 @@ set wr_singlescale
 wrdata supply.txt i(vddm)
 * second half, once the bench's start-up has died away
 echo "window 50e-9 100e-9" > supply_window.txt
+rusage time
 .endc
 .end

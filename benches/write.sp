@@ -63,5 +63,6 @@ if $margin_q > 0 & $margin_qb > 0
 else
   echo "write: a side held no state or never flipped ($margin_q, $margin_qb)"
 end
+rusage time
 .endc
 .end

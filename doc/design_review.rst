@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was broken by hand calculation before any circuit existed, and again by a
+second reading of the plan and the specification. Each case below is one that held,
+with the fix taken into the design and the bench and row that now cover it. The
+figures quoted are from the runs named in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Input latches transparent while CLK is low open before WLEN, WE and QLE fall,
+       so the next word's data or address reaches an open wordline, moves CS during
+       a write, or pulses QLE.
+     - serious
+     - ``lou_ctrl`` drives LE as NOR of CLK and a clock delayed by three inverter
+       pairs. It opens only after QLE (on CLK), SAE, WLEN and WE (on the first pair)
+       and PCHB (on the second pair) have fallen, and closes one gate after the
+       rising edge.
+     - ``sequence`` bench, rows ``sequence_bits``, ``sequence_hold`` and
+       ``sequence_glitch`` at every corner; ``checker`` with inputs moving 0.2 ns
+       after each rising edge.
+   * - R2
+     - An output inverter at VDD/2 behind a mirror that balances one PMOS gate-source
+       voltage below VDD gives a built-in offset that moves with corner.
+     - serious
+     - The output stage is a scaled copy of the diode half, so it trips where OUTB
+       sits at the diode voltage. The offset is the input difference at which SO
+       crosses VDD/2.
+     - ``sense`` bench (``offset_mv`` without mismatch at every corner),
+       row ``sense_split`` with 30 samples.
+   * - R3
+     - With DL and DLB at VDD the input pair sits at the edge of saturation, so the
+       mirror's mismatch reaches the input multiplied by gm of the mirror over gm of
+       the pair.
+     - minor
+     - The mirror is a long, wide device. Its share of the offset sigma was taken at
+       ss and fs with the NMOS mismatch switched off.
+     - ``sense`` offset with 30 samples at fs and ss; design note on the amplifier.
+   * - R4
+     - A sense bench built from one ``lou_bit`` loads the wordline with 8 pass gates
+       instead of 32 and reads a split about 160 mV too large.
+     - serious
+     - The ``sense`` bench reads column 15 on the whole ``louram``. Only the offset
+       uses a separate ``lou_sa``, loaded by four mux legs, the write driver and
+       ``lou_dout``.
+     - Row ``sense_split``. The comparison of its split with the split at SAE in
+       ``checker`` at tt and sf is not run yet.
+   * - R5
+     - CI time: five full checkerboards, 600 mismatch samples and the layout checks
+       do not fit 30 minutes on 8 cores.
+     - serious
+     - Cell benches are DC only, the offset is a DC sweep, the sense read starts from
+       the precharged operating point and stops 4 ns after the edge, and only pins
+       and probes are saved. Each ngspice run reports its analysis time and CI
+       prints them per bench.
+     - First ``checker`` times in the design notes; the bench times printed at the
+       end of every CI run.
+   * - R6
+     - A 30-sample estimate of mean minus 3 sigma has a standard error of 0.43 sigma,
+       so a cell exactly on target fails the fixed seed too often.
+     - serious
+     - Targets carry two standard errors: read SNM sigma at most 15 mV with a mean of
+       at least 150 mV, write margin sigma at most 30 mV with a mean of at least
+       300 mV.
+     - Rows ``read_snm`` and ``write_margin``. The runs with two further seeds are
+       not done yet.
+   * - R7
+     - A slice on column 0 of each group misses three cells of wordline delay, since
+       column 15 is the far end.
+     - minor
+     - ``lou_slice`` is column 3 of every group, and the ``access`` and ``sense``
+       benches read column 15.
+     - ``access`` at ss, -40 and 125 C. The wordline is still a lumped load, so
+       arrival at columns 12 and 15 is the same until the drawn slice brings its
+       resistance.
+   * - R8
+     - ngspice reports the supply current as negative, so a sign slip meets a lone
+       maximum.
+     - minor
+     - The ``power`` and ``standby`` benches print the magnitude of the current of
+       VDDM alone, and no value when it is not positive.
+     - ``tests/test_supply.py``: 12 kohm across 1.2 V reads 100 uA within 1 %, the
+       reversed source reads nothing.
+   * - R9
+     - A retention voltage from a supply ramp under-reports it, because a lost state
+       flips only on leakage over microseconds.
+     - minor
+     - DC hold butterflies of both states at each lowered supply; the retention
+       voltage is the lowest supply at which both lobes stay open.
+     - ``retention`` bench; ``tests/test_cell_benches.py`` checks that a pull-down
+       with a 50 mV higher threshold raises it, whichever state is written.
+   * - R10
+     - The data line lags the bitline behind the mux's PMOS, so the split at the
+       amplifier arrives later than the bitline split.
+     - minor
+     - SAE is timed against DL and DLB, and ``split_mv`` is measured there.
+     - ``sense`` prints ``split_mv`` and ``bl_split_mv`` at every corner.
+   * - R11
+     - The standby shares added to more than the 20 uA limit.
+     - minor
+     - Shares of 2 uA array, 4 uA periphery and 1 uA wells. The cell's pull-up is
+       0.40 um long and its pass gate 0.20 um wide, which brings it to 7 nA at ff.
+     - Row ``standby_leakage`` at ff.
+   * - D1
+     - The checkerboard depends only on A2 xor A0, so a decoder that ignores A5 (or
+       A1, A3, A4), or D bits swapped between groups, still reads back 256 bits.
+     - serious
+     - The ``decode`` bench writes each row's own number in one column and the
+       complement into its neighbours under A0 to A3, then reads all 16 rows,
+       watching every wordline and column select.
+     - Rows ``decode_bits`` and ``decode_select`` at tt and ss;
+       ``tests/test_stimulus.py`` shows that every stuck address bit and every D
+       swap fails the pattern.
