@@ -19,7 +19,7 @@ XD3BN C3 C3B VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XD3BP C3 C3B VDD NW sg13_lv_pmos w=0.60u l=0.40u
 
 * SENSE DELAY
-* Eight inverters from CLK set SAE after the data-line split reaches 120 mV.
+* Six inverters from CLK set SAE once the data-line split has passed 120 mV at ss.
 XS1N H1 CLK VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS1P H1 CLK VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XS2N H2 H1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
@@ -30,12 +30,8 @@ XS4N H4 H3 VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS4P H4 H3 VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XS5N H5 H4 VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS5P H5 H4 VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XS6N H6 H5 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XS6P H6 H5 VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XS7N H7 H6 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XS7P H7 H6 VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XS8N CH H7 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XS8P CH H7 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS6N CH H5 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS6P CH H5 VDD NW sg13_lv_pmos w=0.60u l=0.40u
 
 * MODE
 * RD = !CENL & WENL, WR = !CENL & !WENL
@@ -98,11 +94,16 @@ XSEIN SAE SEI VSS PW sg13_lv_nmos w=1.50u l=0.13u
 XSEIP SAE SEI VDD NW sg13_lv_pmos w=3.00u l=0.13u
 
 * OUTPUT LATCH ENABLE
-* QLE = RD & CLK & SAE delayed by two inverters, so SO has resolved
+* QLE = RD & CLK & SAE delayed by four inverters. SO idles low, so QLE must wait
+* until SO has resolved, or a 1 read after a 1 pulses Q low.
 XQD1N SD1 SAE VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XQD1P SD1 SAE VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XQD2N SD2 SD1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XQD2P SD2 SD1 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XQD2N SD2A SD1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XQD2P SD2A SD1 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XQD3N SD3 SD2A VSS PW sg13_lv_nmos w=0.30u l=0.13u
+XQD3P SD3 SD2A VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XQD4N SD2 SD3 VSS PW sg13_lv_nmos w=0.30u l=0.13u
+XQD4P SD2 SD3 VDD NW sg13_lv_pmos w=0.60u l=0.13u
 XQLN QLI RD QLM1 PW sg13_lv_nmos w=0.80u l=0.13u
 XQLN2 QLM1 SD2 QLM2 PW sg13_lv_nmos w=0.80u l=0.13u
 XQLN3 QLM2 CLK VSS PW sg13_lv_nmos w=0.80u l=0.13u

@@ -6,35 +6,35 @@ XPC0 DL PCHB VDD NW sg13_lv_pmos w=0.60u l=0.13u
 XPC1 DLB PCHB VDD NW sg13_lv_pmos w=0.60u l=0.13u
 XEQ DL PCHB DLB NW sg13_lv_pmos w=0.40u l=0.13u
 
-* input pair and tail
-* 2.0/0.5 sets the pair's own offset near 4 mV sigma. The long tail limits the
-* current to about 12 uA, so the pair stays near the edge of saturation with its
-* gates at VDD.
+* input pair and tails
+* 2.0/0.5 keeps the pair's own offset near 4 mV sigma
 XIN0 OUTB DLB TAIL PW sg13_lv_nmos w=2.00u l=0.50u
 XIN1 DIO DL TAIL PW sg13_lv_nmos w=2.00u l=0.50u
-XTL TAIL SAE VSS PW sg13_lv_nmos w=0.30u l=3.00u
+* The weak tail runs from the end of precharge, so DIO and OUTB already sit at the
+* mirror's operating point when SAE arrives. Slewing them there on the SAE tail
+* alone took 1.4 ns at ss.
+XTB TAIL PCHB VSS PW sg13_lv_nmos w=0.30u l=1.00u
+XTL TAIL SAE VSS PW sg13_lv_nmos w=0.50u l=1.00u
 
 * mirror load
-* 4.0/0.5 keeps the diode voltage low enough for the pair. Its mismatch reaches
-* the input scaled by gm over the pair's, so the area is kept at 2 um2.
-XMD DIO DIO VDD NW sg13_lv_pmos w=4.00u l=0.50u
-XMO OUTB DIO VDD NW sg13_lv_pmos w=4.00u l=0.50u
+* 4.0/0.3: low diode voltage for the pair's headroom, 1.2 um2 for its mismatch
+XMD DIO DIO VDD NW sg13_lv_pmos w=4.00u l=0.30u
+XMO OUTB DIO VDD NW sg13_lv_pmos w=4.00u l=0.30u
 XEO DIO SAE OUTB NW sg13_lv_pmos w=0.30u l=0.13u
 
 * balance-point output stage
-* A twice-scaled copy of the diode half: mirror device, input pair with one gate
-* on each data line, and tail. At balance SOB equals DIO, so the stage trips at
-* the mirror's balance point and adds no built-in offset.
-XOP SOB OUTB VDD NW sg13_lv_pmos w=8.00u l=0.50u
-XRN0 SOB DL RTAIL PW sg13_lv_nmos w=2.00u l=0.50u
-XRN1 SOB DLB RTAIL PW sg13_lv_nmos w=2.00u l=0.50u
-XRT RTAIL SAE VSS PW sg13_lv_nmos w=0.30u l=3.00u
+* XP1 copies the diode and XP2 follows OUTB into an NMOS mirror, so SOB trips exactly
+* where OUTB equals DIO and the stage adds no built-in offset.
+XP1 N1 DIO VDD NW sg13_lv_pmos w=2.00u l=0.30u
+XP2 SOB OUTB VDD NW sg13_lv_pmos w=2.00u l=0.30u
+XN1 N1 N1 VSS PW sg13_lv_nmos w=0.60u l=0.60u
+XN2 SOB N1 VSS PW sg13_lv_nmos w=0.60u l=0.60u
 
 * output and idle level
-* SOB is held at VDD while SAE is low, so SO idles low and never floats.
+* SOB is held at VDD while SAE is low, so SO idles low and never floats
 XRS SOB SAE VDD NW sg13_lv_pmos w=0.30u l=0.13u
-XSN SO SOB VSS PW sg13_lv_nmos w=0.30u l=0.13u
-XSP SO SOB VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XSN SO SOB VSS PW sg13_lv_nmos w=0.40u l=0.13u
+XSP SO SOB VDD NW sg13_lv_pmos w=0.80u l=0.13u
 
 * ring ties
 * n+ ring 0.3 um wide round a 5.0 x 2.0 um well, 14 um long:
