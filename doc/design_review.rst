@@ -31,9 +31,9 @@ figures quoted are from the runs named in the README's results table.
      - An output inverter at VDD/2 behind a mirror that balances one PMOS gate-source
        voltage below VDD gives a built-in offset that moves with corner.
      - serious
-     - The output stage is a scaled copy of the diode half, so it trips where OUTB
-       sits at the diode voltage. The offset is the input difference at which SO
-       crosses VDD/2.
+     - The second stage is a PMOS copy of the diode and a PMOS on OUTB into an NMOS
+       mirror, so it trips exactly where OUTB equals DIO. The offset is the input
+       difference at which SO crosses VDD/2.
      - ``sense`` bench (``offset_mv`` without mismatch at every corner),
        row ``sense_split`` with 30 samples.
    * - R3
@@ -41,8 +41,10 @@ figures quoted are from the runs named in the README's results table.
        mirror's mismatch reaches the input multiplied by gm of the mirror over gm of
        the pair.
      - minor
-     - The mirror is a long, wide device. Its share of the offset sigma was taken at
-       ss and fs with the NMOS mismatch switched off.
+     - The mirror is 4.0/0.3 for headroom. Its share of the sigma (3.8 mV at ss,
+       6.2 mV at fs) was taken on an earlier version with the NMOS mismatch switched
+       off; the present version's sigma of 15 to 18 mV is dominated by the second
+       stage, and the split at SAE was raised to at least 235 mV instead.
      - ``sense`` offset with 30 samples at fs and ss; design note on the amplifier.
    * - R4
      - A sense bench built from one ``lou_bit`` loads the wordline with 8 pass gates

@@ -1,0 +1,58 @@
+# Sense amplifier
+
+The amplifier is the plan's current-mirror stage with an NMOS pair on DL and DLB, a
+PMOS mirror and an NMOS tail on SAE. Three versions failed before the present one.
+Delays below are SAE at 50 % to SO at 50 % with a 120 mV split and the real data-line
+load, from scratch decks that drive `lou_sa` alone.
+
+## First cut: wrong reads of a 0
+
+The output stage was a PMOS on OUTB against an NMOS copy of the tail. With DLB at
+VDD the pair's common source sat near 0.6 V, so OUTB could not fall below it, and the
+NMOS sink beat the PMOS. SO stayed high for a stored 0 in the first whole-macro run at
+tt. The stage was replaced.
+
+## Second cut: slow, and a glitch on the opposite read
+
+A replica output stage (a twice-scaled copy of the diode half) with 12 uA tails gave
+no built-in offset, but:
+
+- SAE to SO took 1.40 ns at ss, 1.13 ns at sf and 1.91 ns at fs. After SAE, DIO and
+  OUTB had to slew about 0.45 V on 12 uA into about 25 fF.
+- For a stored 0, SO rose to 0.55 V at ss and 0.85 V at sf before settling low. The
+  replica tail pulls SOB down as soon as SAE rises, while OUTB is still high.
+- The offset at fs (1.08 V, 125 C) was 15.3 mV mean and 10.8 mV sigma over 30
+  samples, 47.5 mV for the absolute mean plus 3 sigma against the 40 mV target. The
+  pair is in triode there, with 44 mV across it.
+
+Stronger tails made it fast (0.17 ns with a 1/0.3 tail) but drew 75 to 170 uA and lost
+the DC crossing. A second stage biased from the diode node (two PMOS on DIO and OUTB
+into an NMOS mirror) trips exactly at OUTB = DIO, with 0.4 to 4.5 mV of offset without
+mismatch at every corner, but took 1.70 ns at ss.
+
+## Present design: pre-biased first stage
+
+A weak tail (0.30/1.0) on PCHB runs from the end of precharge, while the equaliser on
+SAE holds OUTB at DIO. When SAE turns on the 0.50/1.0 tail, both nodes already sit at
+the mirror's operating point and nothing slews. The diode-biased second stage keeps
+the trip point at the balance.
+
+| Corner | Delay, stored 1 | Highest SO, stored 0 | Offset without mismatch |
+|---|---|---|---|
+| tt | not run | not run | 2.7 mV |
+| ss | 0.44 ns | 0.5 mV | 12.1 mV |
+| sf | 0.34 ns | 0.4 mV | 4.1 mV |
+| fs | 0.68 ns | 0.7 mV | 0.5 mV |
+| ff | not run | not run | -6.3 mV |
+
+Over 30 mismatch samples the offset is 12.8 mV mean and 14.7 mV sigma at ss, 2.3 and
+18.0 mV at fs, and 4.3 and 15.8 mV at tt, so the absolute mean plus 3 sigma is 52 to
+57 mV. That misses the plan's 40 mV target. The mismatch of the second stage is only
+divided by the first stage's gain, which is low with the pair near triode. A larger
+second stage (4/0.4 PMOS, 1/1 NMOS) brought fs to 46.8 mV but slowed fs to 0.97 ns.
+We kept the faster version and moved SAE so that the split at SAE is at least 235 mV
+at every corner, which leaves the binding ratio of offset to split near 0.25.
+
+The tails draw 45 to 95 uA while SAE is high, and the pre-bias about 15 uA in every
+access phase, more than the plan's 30 uA share for four amplifiers. The supply-current
+row shows the total.

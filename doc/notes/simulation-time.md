@@ -1,0 +1,31 @@
+# Simulation time
+
+The whole macro is about 2,300 PSP devices, two thirds of them in the array. Every
+time point evaluates all of them through OSDI, so the run time follows the number of
+time points.
+
+- A 60 ns quick deck (six cycles) took 296 s with `tran 10p`, SPARSE and
+  `reltol=1e-4`. ngspice takes the step as the largest time step, so 10 ps forced
+  6,100 points.
+- With a 100 ps largest step, KLU stopped at 2.1 ns with "timestep too small" on the
+  internal node of the clock's input buffer, both times it was tried, while SPARSE ran
+  through in 94 s. KLU with a 50 ps step ran in 58 s. We use `klu method=gear
+  reltol=1e-3` and `tran 50p` for every full-macro bench.
+- `trtol=20`, `reltol=2e-3`, trapezoidal integration and a 500 ps or 1 ns largest step
+  gave no useful gain; the larger steps failed or needed more iterations a point.
+
+The plan's budget is 12 minutes single-threaded for the 128-cycle checkerboard at any
+corner. It is missed:
+
+| Run | Corner | Single-thread time |
+|---|---|---|
+| `signoff sim signoff/louram.toml checker --corner tt -j 1` | tt | 20 min 36 s |
+| `signoff sim signoff/louram.toml checker --corner ss -j 1` | ss | CHECKER_SS |
+| `signoff sim signoff/louram.toml decode --corner tt -j 1` (64 cycles) | tt | 10 min 14 s |
+| `signoff sim signoff/louram.toml sequence --corner tt -j 1` (22 cycles) | tt | 3 min 30 s |
+
+That is about 0.95 s of CPU per simulated nanosecond. The five checkerboards run in
+parallel in CI, so the critical chain is one checkerboard of about 21 minutes.
+The sense bench starts its read from the precharged operating point 1 ns into the run
+and stops at 5 ns, about 25 s a sample. The cell benches take about 1 s a sample,
+most of it the model load.
