@@ -20,7 +20,7 @@ corner. It is missed:
 | Run | Corner | Single-thread time |
 |---|---|---|
 | `signoff sim signoff/louram.toml checker --corner tt -j 1` | tt | 20 min 36 s |
-| `signoff sim signoff/louram.toml checker --corner ss -j 1` | ss | CHECKER_SS |
+| `signoff sim signoff/louram.toml checker --corner ss -j 1` | ss | 21 min 57 s |
 | `signoff sim signoff/louram.toml decode --corner tt -j 1` (64 cycles) | tt | 10 min 14 s |
 | `signoff sim signoff/louram.toml sequence --corner tt -j 1` (22 cycles) | tt | 3 min 30 s |
 
