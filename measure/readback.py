@@ -13,6 +13,8 @@ import pathlib
 import sys
 from dataclasses import dataclass
 
+from measure import numbers
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 NS = 1e-9
 SAMPLE_BEFORE_EDGE_NS = 0.1
@@ -109,13 +111,7 @@ def read_ops(path):
 
 
 def parse_float(word, path, number):
-    try:
-        value = float(word)
-    except ValueError:
-        raise ReadbackError(f"{path}:{number}: not a number: {word}") from None
-    if not math.isfinite(value):
-        raise ReadbackError(f"{path}:{number}: not finite: {word}")
-    return value
+    return numbers.parse_float(word, path, number, ReadbackError)
 
 
 def read_vectors(path, names):

@@ -16,6 +16,8 @@ import os
 import pathlib
 import sys
 
+from measure import numbers
+
 FIGURES = {"power": "i_supply_ua", "standby": "i_standby_ua"}
 VECTOR = "i(vddm)"
 DATA = "supply.txt"
@@ -27,13 +29,7 @@ class SupplyError(Exception):
 
 
 def parse_float(word, path, number):
-    try:
-        value = float(word)
-    except ValueError:
-        raise SupplyError(f"{path}:{number}: not a number: {word!r}") from None
-    if not math.isfinite(value):
-        raise SupplyError(f"{path}:{number}: not finite: {word!r}")
-    return value
+    return numbers.parse_float(word, path, number, SupplyError)
 
 
 def read_current(path):

@@ -50,7 +50,7 @@ RESULTS_TABLE
 ## Running it
 
 We need the machine's `signoff` command, ngspice, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3 with pytest and NumPy. `signoff` is the sign-off: only a run
+`$PDK_ROOT`, and Python 3 with pytest. `signoff` is the sign-off: only a run
 whose last line is `SIGNOFF PASS` is signed off.
 
 - `make` runs the checkerboard on the whole macro at the typical corner through

@@ -24,8 +24,23 @@ corner. It is missed:
 | `signoff sim signoff/louram.toml decode --corner tt -j 1` (64 cycles) | tt | 10 min 14 s |
 | `signoff sim signoff/louram.toml sequence --corner tt -j 1` (22 cycles) | tt | 3 min 30 s |
 
-That is about 0.95 s of CPU per simulated nanosecond. The five checkerboards run in
+The rows above are the first runs, before the sense amplifier was rebuilt. With the
+present amplifier, run on 8 cores beside seven other ngspice runs (a sense sweep on
+three cores, sequence and decode at tt and ss), the times were:
+
+| Run | Corner | Single-thread time |
+|---|---|---|
+| `signoff sim signoff/louram.toml checker --corner tt --out build/lead/checker_tt` | tt | 28 min 46 s |
+| `signoff sim signoff/louram.toml decode --corner tt,ss -j 2` | tt, ss | 15 min 29 s, 13 min 45 s |
+| `signoff sim signoff/louram.toml sequence --corner tt,ss -j 2` | tt, ss | 5 min 18 s, 4 min 56 s |
+
+The machine's cores share memory bandwidth, so a run slows by about a third when all
+eight are busy. The 12-minute budget is missed either way.
+
+That is about 0.95 s of CPU per simulated nanosecond on a quiet machine. The five checkerboards run in
 parallel in CI, so the critical chain is one checkerboard of about 21 minutes.
 The sense bench starts its read from the precharged operating point 1 ns into the run
-and stops at 5 ns, about 25 s a sample. The cell benches take about 1 s a sample,
+and stops at 5 ns, then sweeps the offset deck in 1 mV steps; a sample took 50 to
+190 s of analysis in the run beside the others (`signoff sim signoff/louram.toml sense
+--samples 30 -j 3`), most of it the whole-macro transient. The cell benches take about 1 s a sample,
 most of it the model load.
