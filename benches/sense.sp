@@ -44,10 +44,13 @@ echo bl_split_mv = $&bl_split_mv
 set split_keep = "$&split_mv"
 
 * OFFSET
-* The macro and its drivers are switched off, so the DC sweep solves the separate amplifier alone.
-* The sweep opens a new plot, so the split is carried over in a variable.
+* The macro and its drivers are switched off and the separate amplifier powered, so
+* the DC sweep solves the amplifier alone. The sweep opens a new plot, so the split
+* is carried over in a variable.
+let vdd_keep = v(vdd)[0]
 alter VDDM dc=0
 alter VDRV dc=0
+alter Vdd_off dc=$&vdd_keep
 .include $ROOT/benches/sense_offset.control
 let offset_per_split = offset_mv_off / $split_keep
 echo offset_per_split = $&offset_per_split

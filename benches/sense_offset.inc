@@ -1,16 +1,20 @@
 * SEPARATE AMPLIFIER FOR THE OFFSET
 * The data lines are forced from a common level 60 mV below VDD, split by
 * Vdif_off, which is the only source the offset sweep moves.
-Vdd_off vdd_off 0 {vdd}
-Vhalf_off half_off 0 {vdd/2}
-Vcm_off cm_off 0 {vdd-0.06}
+* The amplifier rests unpowered while the whole macro runs, and the control section
+* raises Vdd_off before the sweep. Powered at zero split, its two high-gain stages
+* sat at their trip point and the macro's operating point failed to converge in 12 of
+* 150 mismatch samples.
+Vdd_off vdd_off 0 0
+Bhalf_off half_off 0 V = v(vdd_off) / 2
+Bcm_off cm_off 0 V = max(v(vdd_off) - 0.06, 0)
 Vdif_off dif_off 0 0
 Edl_off dl_off cm_off dif_off 0 0.5
 Edlb_off dlb_off cm_off dif_off 0 -0.5
-Vpchb_off pchb_off 0 {vdd}
-Vsae_off sae_off 0 {vdd}
-Vqle_off qle_off 0 {vdd}
-Vcs_off cs_off 0 {vdd}
+Vpchb_off pchb_off vdd_off 0
+Vsae_off sae_off vdd_off 0
+Vqle_off qle_off vdd_off 0
+Vcs_off cs_off vdd_off 0
 Vcsb_off csb_off 0 0
 
 XSAOFF dl_off dlb_off pchb_off sae_off so_off vdd_off 0 lou_sa

@@ -43,9 +43,11 @@ figures quoted are from the runs named in the README's results table.
      - minor
      - The mirror is 4.0/0.3 for headroom. Its share of the sigma (3.8 mV at ss,
        6.2 mV at fs) was taken on an earlier version with the NMOS mismatch switched
-       off; the present version's sigma of 15 to 18 mV is dominated by the second
-       stage, and the split at SAE was raised to at least 235 mV instead.
-     - ``sense`` offset with 30 samples at fs and ss; design note on the amplifier.
+       off; the present version's sigma of 11 to 21 mV is dominated by the second
+       stage, and the split at SAE was raised instead, to at least 209 mV over 30
+       samples at every corner.
+     - ``sense`` offset with 30 samples at every corner, row ``sense_split``;
+       design note on the amplifier.
    * - R4
      - A sense bench built from one ``lou_bit`` loads the wordline with 8 pass gates
        instead of 32 and reads a split about 160 mV too large.

@@ -21,8 +21,8 @@ amplifier (see the sense amplifier note). QLE now waits four inverters after SAE
 because SO idles low and an early QLE would pulse Q low on a 1 read after a 1.
 
 After the change, `signoff sim signoff/louram.toml access --corner ss` gives 1.98 ns
-at -40 C and 2.28 ns at 125 C, and the sense bench reads a split at SAE of 235 mV at
-ss, 298 mV at sf, 551 mV at tt, 623 mV at fs and 920 mV at ff.
+at -40 C and 2.28 ns at 125 C, and the sense bench without mismatch reads a split at
+SAE of 235 mV at ss, 298 mV at sf, 551 mV at tt, 623 mV at fs and 920 mV at ff.
 
 The supply current at tt rose from 137 uA to 219 uA with the new amplifier's tails
 (`signoff sim signoff/louram.toml power --corner tt`), inside the 250 uA limit.

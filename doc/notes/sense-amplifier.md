@@ -45,13 +45,25 @@ the trip point at the balance.
 | fs | 0.68 ns | 0.7 mV | 0.5 mV |
 | ff | not run | not run | -6.3 mV |
 
-Over 30 mismatch samples the offset is 12.8 mV mean and 14.7 mV sigma at ss, 2.3 and
-18.0 mV at fs, and 4.3 and 15.8 mV at tt, so the absolute mean plus 3 sigma is 52 to
-57 mV. That misses the plan's 40 mV target. The mismatch of the second stage is only
-divided by the first stage's gain, which is low with the pair near triode. A larger
-second stage (4/0.4 PMOS, 1/1 NMOS) brought fs to 46.8 mV but slowed fs to 0.97 ns.
-We kept the faster version and moved SAE so that the split at SAE is at least 235 mV
-at every corner, which leaves the binding ratio of offset to split near 0.25.
+Over 30 mismatch samples at each corner (`signoff sim signoff/louram.toml sense
+--corner ss --samples 30 -j 8` and the same with `--corner tt,ff,sf,fs`, after the
+operating-point fix in the sense-bench note):
+
+| Corner | Offset mean | Offset sigma | Absolute mean plus 3 sigma | Least split at SAE | Offset over split, mean -3 / +3 sigma |
+|---|---|---|---|---|---|
+| tt | -1.1 mV | 18.1 mV | 55.4 mV | 487 mV | -0.097 / 0.094 |
+| ss | 8.6 mV | 16.4 mV | 57.8 mV | 209 mV | -0.169 / 0.244 |
+| ff | -9.6 mV | 14.7 mV | 53.6 mV | 874 mV | -0.057 / 0.037 |
+| sf | 1.7 mV | 11.0 mV | 34.6 mV | 270 mV | -0.101 / 0.113 |
+| fs | -3.8 mV | 20.8 mV | 66.1 mV | 561 mV | -0.103 / 0.092 |
+
+The absolute mean plus 3 sigma misses the plan's 40 mV target at every corner but sf.
+The mismatch of the second stage is only divided by the first stage's gain, which is
+low with the pair near triode. A larger second stage (4/0.4 PMOS, 1/1 NMOS) brought an
+earlier 30-sample run at fs to 46.8 mV but slowed fs to 0.97 ns. We kept the faster
+version and moved SAE so that the split at SAE is at least 209 mV at every corner,
+which keeps the binding row `sense_split` (offset over split within plus and minus
+0.5) met with its worst at 0.244, at ss.
 
 The tails draw 45 to 95 uA while SAE is high, and the pre-bias about 15 uA in every
 access phase, more than the plan's 30 uA share for four amplifiers. The supply-current

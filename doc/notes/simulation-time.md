@@ -40,7 +40,8 @@ eight are busy. The 12-minute budget is missed either way.
 That is about 0.95 s of CPU per simulated nanosecond on a quiet machine. The five checkerboards run in
 parallel in CI, so the critical chain is one checkerboard of about 21 minutes.
 The sense bench starts its read from the precharged operating point 1 ns into the run
-and stops at 5 ns, then sweeps the offset deck in 1 mV steps; a sample took 50 to
-190 s of analysis in the run beside the others (`signoff sim signoff/louram.toml sense
---samples 30 -j 3`), most of it the whole-macro transient. The cell benches take about 1 s a sample,
+and stops at 5 ns, then sweeps the separate amplifier in 1 mV steps; a mismatch
+sample took 28 s of analysis on average and 35 s at most at ss
+(`signoff sim signoff/louram.toml sense --corner ss --samples 30 -j 8`), after the fix
+in the sense-bench note. The cell benches take about 1 s a sample,
 most of it the model load.
