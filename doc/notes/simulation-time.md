@@ -37,6 +37,11 @@ three cores, sequence and decode at tt and ss), the times were:
 The machine's cores share memory bandwidth, so a run slows by about a third when all
 eight are busy. The 12-minute budget is missed either way.
 
+In the CI run behind the README's table (`.ci/run` on a clean clone of commit
+92fc6f7, all benches on 8 cores), the longest checkerboard took 1,551 s (25 min 51 s),
+decode 778 s, sequence 303 s and a sense sample 124 s at most; `make test` took 2,572 s
+in all.
+
 That is about 0.95 s of CPU per simulated nanosecond on a quiet machine. The five checkerboards run in
 parallel in CI, so the critical chain is one checkerboard of about 21 minutes.
 The sense bench starts its read from the precharged operating point 1 ns into the run
