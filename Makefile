@@ -1,7 +1,7 @@
 CONFIG := signoff/louram.toml
 PYTHON ?= python3
 
-.PHONY: all checker test unit stim signoff pending
+.PHONY: all checker test unit stim layout signoff pending
 
 all: checker
 
@@ -12,11 +12,15 @@ checker:
 stim:
 	$(PYTHON) -m measure.stimulus
 
+# The slice and the cell tile, from the kit's PCells, into build/gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lou_slice.py
+
 unit:
 	$(PYTHON) -m pytest -q tests
 
 # signoff runs every configuration; the pending list is printed whatever it says
-test: unit
+test: unit layout
 	status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \

@@ -1,0 +1,463 @@
+import os
+
+import pya
+
+OUT = os.environ.get("LAYOUT_OUT", "build/gds")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0),
+}
+TEXT = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25)}
+
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+layout.dbu = 0.001
+devices = pya.Library.library_by_name("SG13_dev")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+text_layer = {name: layout.layer(*number) for name, number in TEXT.items()}
+
+
+# PRIMITIVES
+
+def um(value):
+    return int(round(value * 1000))
+
+
+def box(cell, name, x1, y1, x2, y2):
+    cell.shapes(layer[name]).insert(pya.Box(um(min(x1, x2)), um(min(y1, y2)),
+                                            um(max(x1, x2)), um(max(y1, y2))))
+
+
+def label(cell, name, text, x, y):
+    cell.shapes(text_layer[name]).insert(pya.Text(text, pya.Trans(pya.Vector(um(x), um(y)))))
+
+
+def transistor(cell, model, w, l, x, y):
+    """Places the kit's PCell with its source pad's lower left corner at (x, y) and
+    returns the pad centres and the gate's span in x, and the poly's span in y."""
+    variant = layout.add_pcell_variant(devices, devices.layout().pcell_declaration(model).id(),
+                                       {"w": f"{w:.2f}u", "l": f"{l:.2f}u"})
+    cell.insert(pya.CellInstArray(variant, pya.Trans(pya.Vector(um(x), um(y)))))
+    pads = sorted(shape.dbbox().center().x for shape in
+                  layout.cell(variant).each_shape(layer["cont"]))
+    gate = layout.cell(variant).bbox_per_layer(layer["poly"]).to_dtype(layout.dbu)
+    return {"s": x + pads[0], "d": x + pads[-1], "gate": (x + gate.left, x + gate.right),
+            "poly": (y + gate.bottom, y + gate.top)}
+
+
+def poly_contact(cell, x, y):
+    """Gate contact centred on (x, y): poly pad, contact and a Metal1 pad."""
+    box(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    box(cell, "m1", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+
+
+PADS = {"tight": (0.145, 0.105), "square": (0.16, 0.145), "land": (0.24, 0.15), "long": (0.345, 0.105)}
+
+
+def via(cell, cut, x, y, along_x=True, below="tight", above="tight"):
+    """One via of 0.19 um centred on (x, y) with its metals, long along x or y. A
+    tight pad is the enclosure with its end caps, for a via onto a wire. A square
+    pad meets the minimum area of Metal1 (0.09 um2), a land or long pad that of
+    Metal2 to Metal4 (0.144 um2)."""
+    metals = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4")}[cut]
+    box(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal, pad in zip(metals, (below, above)):
+        if pad is None:
+            continue
+        long, short = PADS[pad]
+        if metal == "m1" and pad == "land":
+            long, short = 0.215, 0.105
+        if along_x:
+            box(cell, metal, x - long, y - short, x + long, y + short)
+        else:
+            box(cell, metal, x - short, y - long, x + short, y + long)
+
+
+def stack(cell, x, y, top, along_x=True, pad="land", first="tight"):
+    """Vias from Metal1 up to `top`, with pads of area on the metals in between."""
+    cuts = ("via1", "via2", "via3")[:{"m2": 1, "m3": 2, "m4": 3}[top]]
+    for index, cut in enumerate(cuts):
+        below = first if index == 0 else None
+        above = "tight" if index == len(cuts) - 1 else pad
+        via(cell, cut, x, y, along_x, below, above)
+
+
+def tap(cell, carrier, x1, y1, x2, y2, contacts=None):
+    """A tap strip of Activ, with pSD for p+, and contacts at 0.34 um pitch centred
+    along the span `contacts` (x1, y1, x2, y2), or along the whole strip. Its Metal1
+    is drawn by the caller."""
+    box(cell, "activ", x1, y1, x2, y2)
+    if carrier == "p":
+        box(cell, "psd", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+    cx1, cy1, cx2, cy2 = contacts or (x1, y1, x2, y2)
+    horizontal = (cx2 - cx1) > (cy2 - cy1)
+    length = (cx2 - cx1) if horizontal else (cy2 - cy1)
+    count = int((length - 0.30) / 0.34) + 1
+    start = (length - 0.16 - (count - 1) * 0.34) / 2
+    for index in range(count):
+        offset = start + index * 0.34
+        if horizontal:
+            x, y = cx1 + offset, (cy1 + cy2) / 2 - 0.08
+        else:
+            x, y = (cx1 + cx2) / 2 - 0.08, cy1 + offset
+        box(cell, "cont", x, y, x + 0.16, y + 0.16)
+
+
+# CELL TILE
+# Even-row orientation, NMOS half at the bottom edge. Rows 2k and 2k+1 face with
+# their PMOS halves and rows 2k+1 and 2k+2 with their NMOS halves, so the strips of
+# two facing tiles and the vertical strips at both edges close one ring per well.
+# Bitlines on Metal2, wordline on Metal1, VDD and VSS on Metal3 rails. The cross
+# couple crosses the strips on Metal2.
+
+TILE_X = (-0.90, 3.70)
+TILE_Y = (-0.84, 3.49)
+P_STRIP = (1.15, 1.45)
+N_STRIP = (1.93, 2.23)
+NWELL_BOTTOM = 1.69
+EDGE_STRIPS = ((-0.60, -0.30), (3.10, 3.40))
+WL_Y = (-0.68, -0.52)
+VSS_RAIL = (0.10, 0.48)
+VDD_RAIL = (2.65, 3.03)
+BL_X, BLB_X, Q_X, QB_X = 0.09, 2.85, 0.675, 1.68
+PMOS_Y = 2.69
+
+
+def draw_cell():
+    cell = layout.create_cell("lou_cell")
+    x_left, x_right = TILE_X
+    y_bottom, y_top = TILE_Y
+
+    # NMOS HALF
+    # BL | PG0 | Q | PD0 | VSS | PD1 | QB | PG1 | BLB in one diffusion
+    transistor(cell, "nmos", 0.20, 0.13, -0.06, 0.0)
+    transistor(cell, "nmos", 0.65, 0.13, 0.51, 0.0)
+    transistor(cell, "nmos", 0.65, 0.13, 1.02, 0.0)
+    transistor(cell, "nmos", 0.20, 0.13, 1.53, 0.0)
+
+    # wordline
+    box(cell, "m1", x_left, WL_Y[0], x_right, WL_Y[1])
+    for gate in (0.375, 1.965):
+        box(cell, "poly", gate - 0.065, WL_Y[0] - 0.07, gate + 0.065, -0.13)
+        poly_contact(cell, gate, sum(WL_Y) / 2)
+
+    # QB to PD0 below the diffusion
+    box(cell, "poly", 0.85, -0.41, 0.98, -0.18)
+    poly_contact(cell, 0.915, -0.26)
+    box(cell, "m1", 0.785, -0.34, 1.76, -0.18)
+    box(cell, "m1", 1.60, -0.34, 1.76, 0.65)
+
+    # Q to PD1 above the diffusion
+    box(cell, "poly", 1.36, 0.83, 1.49, 1.08)
+    poly_contact(cell, 1.425, 0.93)
+    box(cell, "m1", 0.58, 0.85, 1.555, 1.01)
+    box(cell, "m1", 0.58, 0.65, 0.74, 1.01)
+
+    # bitlines
+    via(cell, "via1", BL_X, 0.15, along_x=False, below="land", above="land")
+    box(cell, "m2", BL_X - 0.10, y_bottom, BL_X + 0.10, y_top)
+    box(cell, "m1", 2.17, 0.005, 2.955, 0.295)
+    via(cell, "via1", BLB_X, 0.15, along_x=False, below="land")
+    box(cell, "m2", BLB_X - 0.10, y_bottom, BLB_X + 0.10, y_top)
+
+    # VSS and the lower ends of Q and QB
+    stack(cell, 1.17, 0.325, "m3", along_x=False)
+    via(cell, "via1", Q_X, 0.325, along_x=False)
+    via(cell, "via1", QB_X, 0.325, along_x=False)
+
+    # STRIPS
+    # p+ strip and the p+ edges of the p-region; the edges carry no contacts beside
+    # the wordline, which crosses them on Metal1.
+    left, right = EDGE_STRIPS[0][0], EDGE_STRIPS[1][1]
+    tap(cell, "p", left, P_STRIP[0], right, P_STRIP[1])
+    box(cell, "m1", left + 0.07, P_STRIP[0] + 0.07, right - 0.07, P_STRIP[1] - 0.07)
+    for x1, x2 in EDGE_STRIPS:
+        tap(cell, "p", x1, y_bottom, x2, P_STRIP[1], contacts=(x1, WL_Y[1] + 0.13, x2, P_STRIP[0] - 0.11))
+        box(cell, "m1", x1 + 0.07, WL_Y[1] + 0.18, x2 - 0.07, P_STRIP[1] - 0.07)
+
+    # n-well, continued past the top edge so that the mirrored tile's strips stay enclosed
+    box(cell, "nwell", left - 0.24, NWELL_BOTTOM, right + 0.24, y_top + 0.24)
+    tap(cell, "n", left, N_STRIP[0], right, N_STRIP[1])
+    box(cell, "m1", left + 0.07, N_STRIP[0] + 0.07, right - 0.07, N_STRIP[1] - 0.07)
+    for x1, x2 in EDGE_STRIPS:
+        tap(cell, "n", x1, N_STRIP[0], x2, y_top, contacts=(x1, N_STRIP[1] + 0.11, x2, y_top - 0.02))
+        box(cell, "m1", x1 + 0.07, N_STRIP[0] + 0.07, x2 - 0.07, y_top)
+
+    # CROSS COUPLE
+    box(cell, "m2", Q_X - 0.10, 0.18, Q_X + 0.10, 2.985)
+    box(cell, "m2", QB_X - 0.10, 0.18, QB_X + 0.10, 1.80)
+    box(cell, "m2", QB_X - 0.10, 1.60, 2.455, 1.80)
+    box(cell, "m2", 2.255, 1.60, 2.455, 2.985)
+
+    # PMOS HALF
+    # Q | PU0 | VDD | PU1 | QB
+    transistor(cell, "pmos", 0.15, 0.40, 0.525, PMOS_Y)
+    transistor(cell, "pmos", 0.15, 0.40, 1.365, PMOS_Y)
+    via(cell, "via1", Q_X, PMOS_Y + 0.15)
+    via(cell, "via1", 2.355, PMOS_Y + 0.15)
+    via(cell, "via1", 1.515, PMOS_Y + 0.15, below="land", above="land")
+    via(cell, "via2", 1.515, PMOS_Y + 0.15, below=None)
+
+    # Q to PU1 below the diffusion
+    box(cell, "poly", 1.735, 2.30, 2.135, PMOS_Y - 0.10)
+    box(cell, "cont", 1.855, 2.37, 2.015, 2.53)
+    box(cell, "m1", 0.595, 2.37, 2.065, 2.53)
+    box(cell, "m1", 0.595, 2.37, 0.755, PMOS_Y + 0.28)
+
+    # QB to PU0 above the diffusion
+    box(cell, "poly", 0.895, PMOS_Y + 0.40, 1.295, 3.40)
+    box(cell, "cont", 1.015, 3.17, 1.175, 3.33)
+    box(cell, "m1", 0.965, 3.17, 2.435, 3.33)
+    box(cell, "m1", 2.275, PMOS_Y + 0.02, 2.435, 3.33)
+
+    # RAILS AND PORTS
+    box(cell, "m3", x_left, VSS_RAIL[0], x_right, VSS_RAIL[1])
+    box(cell, "m3", x_left, VDD_RAIL[0], x_right, VDD_RAIL[1])
+    label(cell, "m2", "BL", BL_X, 1.6)
+    label(cell, "m2", "BLB", BLB_X, 1.6)
+    label(cell, "m1", "WL", 0.0, sum(WL_Y) / 2)
+    label(cell, "m3", "VDD", 0.0, sum(VDD_RAIL) / 2)
+    label(cell, "m3", "VSS", 0.0, sum(VSS_RAIL) / 2)
+    label(cell, "m1", "PW", 1.0, sum(P_STRIP) / 2)
+    label(cell, "m1", "NW", 1.0, sum(N_STRIP) / 2)
+    label(cell, "m1", "Q", 0.66, 0.5)
+    label(cell, "m1", "QB", 1.68, 0.5)
+    return cell
+
+
+# PERIPHERY BLOCKS
+# Each block is an NMOS row in a p+ ring and a PMOS row in an n-well inside an n+
+# ring, with a channel of Metal3 tracks between them, one track a net. Every source,
+# drain and gate has its own column at 0.52 um pitch. NMOS columns rise on Metal2 to
+# their track and PMOS columns fall on Metal4, so the two rows never meet. Nets that
+# leave the block run on along their track to a Metal4 bus left of the rows.
+
+COLUMN = 0.52
+TRACK = 0.42
+ROW_X = 7.50
+BUS = {"BL": 0.09, "VSS": 0.60, "DL": 1.10, "DLB": 1.60, "VDD": 2.20, "BLB": 2.85,
+       "PCHB": 3.35, "CS": 3.85, "CSB": 4.35, "D": 4.85, "WE": 5.35, "SAE": 5.85,
+       "SO": 6.35}
+
+# Fingers left to right; NAME/k is one of k equal fingers, and a dummy copies one
+# finger with every terminal on its rail. The input pair and the mirror load are
+# interdigitated ABBAABBA, every finger in the same orientation, with a dummy at
+# each end.
+ROWS = {
+    "lou_pre": {"n": ["XMN0", "XMN1"],
+                "p": ["XPC0", "XEQ", "XPC1", "XMP0", "XMP1"]},
+    "lou_wdrv": {"n": ["XIN", "XN0/2", "XN0/2", "XE0/2", "XE0/2", "XE1/2", "XE1/2",
+                       "XN1/2", "XN1/2"],
+                 "p": ["XIP", "XK0", "XK1"]},
+    "lou_sa": {"n": ["dummy XIN0/4"] + ["XIN0/4", "XIN1/4", "XIN1/4", "XIN0/4"] * 2
+                    + ["dummy XIN0/4", "XTB", "XTL", "XN1", "XN2", "XSN"],
+               "p": ["XPC0", "XEQ", "XPC1", "dummy XMD/4"]
+                    + ["XMD/4", "XMO/4", "XMO/4", "XMD/4"] * 2
+                    + ["dummy XMD/4", "XEO", "XP1/2", "XP1/2", "XP2/2", "XP2/2", "XRS", "XSP"]},
+}
+
+
+def netlist(name):
+    """The MOS devices of cells/NAME.sp: name to (drain, gate, source, model, w, l)."""
+    found = {}
+    for line in open(os.path.join("cells", f"{name}.sp")):
+        words = line.split()
+        if len(words) > 7 and words[0].startswith("X") and words[5].startswith("sg13_lv_"):
+            sizes = dict(word.split("=") for word in words[6:8])
+            found[words[0]] = (*words[1:4], words[5], float(sizes["w"].rstrip("u")),
+                               float(sizes["l"].rstrip("u")))
+    return found
+
+
+def fingers(name, row):
+    """Each finger of a row as (drain, gate, source, w, l), its sizes from the netlist."""
+    devices = netlist(name)
+    rail = "VSS" if row == "n" else "VDD"
+    share = {}
+    result = []
+    for entry in ROWS[name][row]:
+        dummy = entry.startswith("dummy ")
+        device, _, count = entry.split()[-1].partition("/")
+        drain, gate, source, model, w, l = devices[device]
+        assert model == f"sg13_lv_{row}mos", entry
+        count = int(count or 1)
+        if dummy:
+            drain = gate = source = rail
+        else:
+            share[device] = share.get(device, 0) + 1 / count
+        result.append((drain, gate, source, round(w / count, 3), l))
+    mine = {device for device, values in devices.items() if values[3] == f"sg13_lv_{row}mos"}
+    assert set(share) == mine and all(abs(part - 1) < 1e-6 for part in share.values()), \
+        f"{name}: fingers do not add up to the netlist"
+    return result
+
+
+def draw_block(name):
+    """Returns the block cell, its height and where each net's track lies."""
+    cell = layout.create_cell(name)
+    rows = {row: fingers(name, row) for row in ("n", "p")}
+    nets = {net for row in rows.values() for finger in row for net in finger[:3]}
+    order = ["VSS"] + sorted(nets - {"VSS", "VDD"}, key=lambda net: (net not in BUS, net)) + ["VDD"]
+
+    # rows and channel
+    y_n = 0.66
+    width_n = max(max(w, 0.30) for _, _, _, w, _ in rows["n"])
+    gate_n = y_n + width_n + 0.29
+    track = {net: gate_n + 0.42 + TRACK * index for index, net in enumerate(order)}
+    y_p = track["VDD"] + 0.90
+    width_p = max(max(w, 0.30) for _, _, _, w, _ in rows["p"])
+    gate_p = y_p - 0.29
+
+    # devices and their columns
+    columns = {net: [] for net in order}
+    right = ROW_X
+    for row, y, gate_y in (("n", y_n, gate_n), ("p", y_p, gate_p)):
+        x = ROW_X
+        for drain, gate, source, w, l in rows[row]:
+            place = transistor(cell, f"{row}mos", w, l, x, y)
+            centre = sum(place["gate"]) / 2
+            jog = centre - place["s"] < COLUMN or place["d"] - centre < COLUMN
+            gate_x = place["d"] + COLUMN if jog else centre
+            pad_y = y + max(w, 0.30) / 2
+
+            # gate contact toward the channel
+            if row == "n":
+                box(cell, "poly", place["gate"][0], place["poly"][1], place["gate"][1], gate_y)
+            else:
+                box(cell, "poly", place["gate"][0], gate_y, place["gate"][1], place["poly"][0])
+            poly_contact(cell, centre, gate_y)
+            if jog:
+                box(cell, "m1", centre - 0.13, gate_y - 0.08, gate_x, gate_y + 0.08)
+
+            # vias up to the column's metal
+            for net, column_x, column_y in ((source, place["s"], pad_y), (drain, place["d"], pad_y),
+                                            (gate, gate_x, gate_y)):
+                if row == "n":
+                    via(cell, "via1", column_x, column_y, along_x=(column_y == gate_y), below="square")
+                else:
+                    stack(cell, column_x, column_y, "m4", along_x=False, first="square")
+                columns[net].append((row, column_x, column_y))
+            x = max(place["d"], gate_x) + COLUMN - 0.15
+        right = max(right, x)
+
+    # rings
+    left, right = ROW_X - 0.60, right + 0.30
+    ring(cell, "p", left, y_n - 0.66, right, gate_n + 0.57)
+    ring(cell, "n", left, track["VDD"] - 0.15, right, y_p + width_p + 0.80)
+    box(cell, "nwell", left - 0.24, track["VDD"] - 0.39, right + 0.54, y_p + width_p + 1.04)
+    for net in ("VSS", "VDD"):
+        via(cell, "via1", left + 0.15, track[net], above="land")
+        via(cell, "via2", left + 0.15, track[net], below=None)
+        columns[net].append(("bus", left + 0.15, track[net]))
+
+    # tracks
+    for net, places in columns.items():
+        for row, column_x, column_y in places:
+            if row == "n":
+                box(cell, "m2", column_x - 0.145, column_y, column_x + 0.145, track[net])
+                via(cell, "via2", column_x, track[net])
+            elif row == "p":
+                box(cell, "m4", column_x - 0.145, track[net], column_x + 0.145, column_y)
+                via(cell, "via3", column_x, track[net])
+        xs = [column_x for _, column_x, _ in places]
+        if net in BUS:
+            xs.append(BUS[net])
+            via(cell, "via3", BUS[net], track[net])
+        box(cell, "m3", min(xs) - 0.145, track[net] - 0.105, max(xs) + 0.145, track[net] + 0.105)
+    return cell, y_p + width_p + 1.04, track
+
+
+def ring(cell, carrier, x1, y1, x2, y2):
+    """A closed tap ring 0.30 um wide whose outer edge is (x1, y1, x2, y2), with a
+    closed Metal1 loop over its contacts."""
+    tap(cell, carrier, x1, y1, x2, y1 + 0.30, contacts=(x1 + 0.30, y1, x2 - 0.30, y1 + 0.30))
+    tap(cell, carrier, x1, y2 - 0.30, x2, y2, contacts=(x1 + 0.30, y2 - 0.30, x2 - 0.30, y2))
+    for x in (x1, x2 - 0.30):
+        tap(cell, carrier, x, y1, x + 0.30, y2, contacts=(x, y1 + 0.41, x + 0.30, y2 - 0.41))
+    box(cell, "m1", x1 + 0.07, y1 + 0.07, x2 - 0.07, y1 + 0.23)
+    box(cell, "m1", x1 + 0.07, y2 - 0.23, x2 - 0.07, y2 - 0.07)
+    box(cell, "m1", x1 + 0.07, y1 + 0.07, x1 + 0.23, y2 - 0.07)
+    box(cell, "m1", x2 - 0.23, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+
+
+# SLICE
+# From the bottom: sense amplifier, write driver, precharge and mux leg, then the
+# sixteen tiles. Row r sits in n-well r/2 and p-region (r+1)/2, and extra p+ strips
+# close the bottom and top p-regions. The tiles' VDD and VSS rails and their ring
+# strips reach the Metal4 bus here, so the lone tile keeps NW and PW apart.
+
+GAP = 1.20
+TILE_HEIGHT = TILE_Y[1] - TILE_Y[0]
+RING_VIAS = (-0.45, 3.30)
+
+
+def draw_slice(tile):
+    cell = layout.create_cell("lou_slice")
+    y = 0.0
+    reach = {net: [] for net in BUS}
+    for name in ("lou_sa", "lou_wdrv", "lou_pre"):
+        block, height, track = draw_block(name)
+        cell.insert(pya.CellInstArray(block.cell_index(), pya.Trans(pya.Vector(0, um(y)))))
+        for net, track_y in track.items():
+            if net in BUS:
+                reach[net].append(y + track_y)
+        y += height + GAP
+
+    # tiles
+    base = y + 0.60
+    for row in range(16):
+        if row % 2 == 0:
+            origin = base + row * TILE_HEIGHT - TILE_Y[0]
+            place = pya.Trans(pya.Vector(0, um(origin)))
+            local = lambda value: origin + value
+        else:
+            origin = base + (row + 1) * TILE_HEIGHT + TILE_Y[0]
+            place = pya.Trans(pya.Trans.M0, pya.Vector(0, um(origin)))
+            local = lambda value: origin - value
+        cell.insert(pya.CellInstArray(tile.cell_index(), place))
+        label(cell, "m1", f"WL{row}", TILE_X[0] + 0.10, local(sum(WL_Y) / 2))
+        for net, rail in (("VSS", VSS_RAIL), ("VDD", VDD_RAIL)):
+            rail_y = local(sum(rail) / 2)
+            via(cell, "via3", BUS[net], rail_y)
+            reach[net].append(rail_y)
+            for strip_x in RING_VIAS:
+                via(cell, "via1", strip_x, rail_y, along_x=False, above="long")
+                via(cell, "via2", strip_x, rail_y, along_x=False, below=None)
+    top = base + 16 * TILE_HEIGHT
+    for strip_y in (base - 0.30, top):
+        tap(cell, "p", EDGE_STRIPS[0][0], strip_y, EDGE_STRIPS[1][1], strip_y + 0.30,
+            contacts=(EDGE_STRIPS[0][0] + 0.05, strip_y, EDGE_STRIPS[1][1] - 0.05, strip_y + 0.30))
+        box(cell, "m1", EDGE_STRIPS[0][0] + 0.07, strip_y + 0.07, EDGE_STRIPS[1][1] - 0.07, strip_y + 0.23)
+
+    # bitlines down to the bus
+    for net, x in (("BL", BL_X), ("BLB", BLB_X)):
+        turn = base - 0.90
+        box(cell, "m2", x - 0.10, turn, x + 0.10, base)
+        via(cell, "via2", x, turn, along_x=False, above="land")
+        via(cell, "via3", x, turn, along_x=False, below=None)
+        reach[net].append(turn)
+
+    # bus and ports
+    for net, places in reach.items():
+        x = BUS[net]
+        box(cell, "m4", x - 0.10, 0.0, x + 0.10, max(places) + 0.145)
+        label(cell, "m4", net, x, 0.10)
+    return cell
+
+
+def main():
+    os.makedirs(OUT, exist_ok=True)
+    tile = draw_cell()
+    slice_cell = draw_slice(tile)
+    for cell in (tile, slice_cell):
+        options = pya.SaveLayoutOptions()
+        options.select_cell(cell.cell_index())
+        layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
+        size = cell.dbbox()
+        print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
+
+
+main()
