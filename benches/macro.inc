@@ -1,5 +1,3 @@
-.include $ROOT/cells/lou_col.sp
-.include $ROOT/cells/lou_slice.sp
 .include $ROOT/cells/lou_bit.sp
 .include $ROOT/cells/louram.sp
 

@@ -34,17 +34,26 @@ def label(cell, name, text, x, y):
     cell.shapes(text_layer[name]).insert(pya.Text(text, pya.Trans(pya.Vector(um(x), um(y)))))
 
 
-def transistor(cell, model, w, l, x, y):
-    """Places the kit's PCell with its source pad's lower left corner at (x, y) and
-    returns the pad centres and the gate's span in x, and the poly's span in y."""
+def pcell(model, w, l):
+    """The kit's PCell variant and, relative to its origin, its source and drain pad
+    centres, its gate's span in x and its poly's span in y."""
     variant = layout.add_pcell_variant(devices, devices.layout().pcell_declaration(model).id(),
                                        {"w": f"{w:.2f}u", "l": f"{l:.2f}u"})
-    cell.insert(pya.CellInstArray(variant, pya.Trans(pya.Vector(um(x), um(y)))))
     pads = sorted(shape.dbbox().center().x for shape in
                   layout.cell(variant).each_shape(layer["cont"]))
     gate = layout.cell(variant).bbox_per_layer(layer["poly"]).to_dtype(layout.dbu)
-    return {"s": x + pads[0], "d": x + pads[-1], "gate": (x + gate.left, x + gate.right),
-            "poly": (y + gate.bottom, y + gate.top)}
+    return variant, {"s": pads[0], "d": pads[-1], "gate": (gate.left, gate.right),
+                     "poly": (gate.bottom, gate.top)}
+
+
+def transistor(cell, model, w, l, x, y):
+    """Places the PCell with its source pad's lower left corner at (x, y) and returns
+    its geometry there."""
+    variant, shape = pcell(model, w, l)
+    cell.insert(pya.CellInstArray(variant, pya.Trans(pya.Vector(um(x), um(y)))))
+    return {"s": x + shape["s"], "d": x + shape["d"],
+            "gate": (x + shape["gate"][0], x + shape["gate"][1]),
+            "poly": (y + shape["poly"][0], y + shape["poly"][1])}
 
 
 def poly_contact(cell, x, y):
@@ -132,11 +141,15 @@ def draw_cell():
     y_bottom, y_top = TILE_Y
 
     # NMOS HALF
-    # BL | PG0 | Q | PD0 | VSS | PD1 | QB | PG1 | BLB in one diffusion
-    transistor(cell, "nmos", 0.20, 0.13, -0.06, 0.0)
-    transistor(cell, "nmos", 0.65, 0.13, 0.51, 0.0)
-    transistor(cell, "nmos", 0.65, 0.13, 1.02, 0.0)
-    transistor(cell, "nmos", 0.20, 0.13, 1.53, 0.0)
+    # BL | PG0 | Q | PD0 | VSS | PD1 | QB | PG1 | BLB in one diffusion. The pass
+    # gates' inner pads lie on the pull-downs' outer ones, wherever their widths put
+    # the pass gates' other pads.
+    sizes = {name: values[4:] for name, values in netlist("lou_cell").items()}
+    pass_gate = pcell("nmos", *sizes["XPG0"])[1]
+    transistor(cell, "nmos", *sizes["XPG0"], 0.51 - pass_gate["d"] + 0.15, 0.0)
+    transistor(cell, "nmos", *sizes["XPD0"], 0.51, 0.0)
+    transistor(cell, "nmos", *sizes["XPD1"], 1.02, 0.0)
+    transistor(cell, "nmos", *sizes["XPG1"], 1.53, 0.0)
 
     # wordline
     box(cell, "m1", x_left, WL_Y[0], x_right, WL_Y[1])
@@ -194,8 +207,8 @@ def draw_cell():
 
     # PMOS HALF
     # Q | PU0 | VDD | PU1 | QB
-    transistor(cell, "pmos", 0.15, 0.40, 0.525, PMOS_Y)
-    transistor(cell, "pmos", 0.15, 0.40, 1.365, PMOS_Y)
+    transistor(cell, "pmos", *sizes["XPU0"], 0.525, PMOS_Y)
+    transistor(cell, "pmos", *sizes["XPU1"], 1.365, PMOS_Y)
     via(cell, "via1", Q_X, PMOS_Y + 0.15)
     via(cell, "via1", 2.355, PMOS_Y + 0.15)
     via(cell, "via1", 1.515, PMOS_Y + 0.15, below="land", above="land")
@@ -233,30 +246,41 @@ def draw_cell():
 # ring, with a channel of Metal3 tracks between them, one track a net. Every source,
 # drain and gate has its own column at 0.52 um pitch. NMOS columns rise on Metal2 to
 # their track and PMOS columns fall on Metal4, so the two rows never meet. Nets that
-# leave the block run on along their track to a Metal4 bus left of the rows.
+# join blocks run on along their track to a Metal4 bus left of the rows.
 
 COLUMN = 0.52
+SPREAD = {"lou_sa": 0.80}   # wider columns, against coupling between the mirror's nodes
 TRACK = 0.42
-ROW_X = 7.50
-BUS = {"BL": 0.09, "VSS": 0.60, "DL": 1.10, "DLB": 1.60, "VDD": 2.20, "BLB": 2.85,
-       "PCHB": 3.35, "CS": 3.85, "CSB": 4.35, "D": 4.85, "WE": 5.35, "SAE": 5.85,
-       "SO": 6.35}
+ROW_X = 4.80
+BUS = {"BL": 0.09, "VSS": 0.60, "PCHB": 1.10, "VDD": 2.20, "BLB": 2.85, "DL": 3.35,
+       "DLB": 3.85}
+PORTS = ["BL", "BLB", "PCHB", "CS", "CSB", "DL", "DLB", "D", "WE", "SAE", "SO", "VDD", "VSS"]
 
-# Fingers left to right; NAME/k is one of k equal fingers, and a dummy copies one
-# finger with every terminal on its rail. The input pair and the mirror load are
-# interdigitated ABBAABBA, every finger in the same orientation, with a dummy at
-# each end.
+# Fingers left to right; NAME/k is one of k equal fingers, NAME~ has source and drain
+# exchanged, and a dummy copies one finger with every terminal on its rail. The input
+# pair and the mirror load are interdigitated ABBA, every finger in the same
+# orientation, with a dummy at each end. The precharge trios are drawn so that each
+# line of a pair lies beside a PCHB column as often as the other.
 ROWS = {
     "lou_pre": {"n": ["XMN0", "XMN1"],
-                "p": ["XPC0", "XEQ", "XPC1", "XMP0", "XMP1"]},
-    "lou_wdrv": {"n": ["XIN", "XN0/2", "XN0/2", "XE0/2", "XE0/2", "XE1/2", "XE1/2",
-                       "XN1/2", "XN1/2"],
-                 "p": ["XIP", "XK0", "XK1"]},
-    "lou_sa": {"n": ["dummy XIN0/4"] + ["XIN0/4", "XIN1/4", "XIN1/4", "XIN0/4"] * 2
-                    + ["dummy XIN0/4", "XTB", "XTL", "XN1", "XN2", "XSN"],
-               "p": ["XPC0", "XEQ", "XPC1", "dummy XMD/4"]
-                    + ["XMD/4", "XMO/4", "XMO/4", "XMD/4"] * 2
-                    + ["dummy XMD/4", "XEO", "XP1/2", "XP1/2", "XP2/2", "XP2/2", "XRS", "XSP"]},
+                "p": ["XMP0", "XMP1", "XPC0", "XEQ~", "XPC1~"]},
+    "lou_wdrv": {"n": ["XN0/2", "XN0/2", "XE0/2", "XE0/2", "XE1/2", "XE1/2", "XN1/2",
+                       "XN1/2", "XIN"],
+                 "p": ["XK0", "XK1", "XIP"]},
+    "lou_sa": {"n": ["dummy XIN0/2", "XIN0/2", "XIN1/2", "XIN1/2", "XIN0/2", "dummy XIN0/2",
+                     "XTB", "XTL", "XN1", "XN2", "XSN"],
+               "p": ["XPC0", "XEQ~", "XPC1~", "dummy XMD/2", "XMD/2", "XMO/2", "XMO/2", "XMD/2",
+                     "dummy XMD/2", "XEO", "XP1", "XP2", "XRS", "XSP"]},
+}
+
+# Tracks from the NMOS row up; None leaves a track free. The two lines of each pair
+# lie on neighbouring tracks, and PCHB and SAE sit next to the PMOS row, so their
+# short stubs run beside each line of a pair for the same length.
+TRACKS = {
+    "lou_pre": ["VSS", "CS", "DL", "DLB", "BL", "BLB", "CSB", "PCHB", "VDD"],
+    "lou_wdrv": ["VSS", "S0", "S1", "WE", "D", "DB", "DL", "DLB", "VDD"],
+    "lou_sa": ["VSS", "TAIL", "DL", "DLB", "N1", "DIO", None, "OUTB", "SOB", "SO", "SAE",
+               "PCHB", "VDD"],
 }
 
 
@@ -280,8 +304,10 @@ def fingers(name, row):
     result = []
     for entry in ROWS[name][row]:
         dummy = entry.startswith("dummy ")
-        device, _, count = entry.split()[-1].partition("/")
+        device, _, count = entry.split()[-1].rstrip("~").partition("/")
         drain, gate, source, model, w, l = devices[device]
+        if entry.endswith("~"):
+            drain, source = source, drain
         assert model == f"sg13_lv_{row}mos", entry
         count = int(count or 1)
         if dummy:
@@ -296,31 +322,33 @@ def fingers(name, row):
 
 
 def draw_block(name):
-    """Returns the block cell, its height and where each net's track lies."""
+    """Returns the block cell, its height, and each net's track as (y, left end)."""
     cell = layout.create_cell(name)
     rows = {row: fingers(name, row) for row in ("n", "p")}
     nets = {net for row in rows.values() for finger in row for net in finger[:3]}
-    order = ["VSS"] + sorted(nets - {"VSS", "VDD"}, key=lambda net: (net not in BUS, net)) + ["VDD"]
+    order = TRACKS[name]
+    assert nets | {"VSS", "VDD"} == set(order) - {None}, f"{name}: tracks against {sorted(nets)}"
 
     # rows and channel
     y_n = 0.66
     width_n = max(max(w, 0.30) for _, _, _, w, _ in rows["n"])
     gate_n = y_n + width_n + 0.29
-    track = {net: gate_n + 0.42 + TRACK * index for index, net in enumerate(order)}
+    track = {net: gate_n + 0.42 + TRACK * index for index, net in enumerate(order) if net}
     y_p = track["VDD"] + 0.90
     width_p = max(max(w, 0.30) for _, _, _, w, _ in rows["p"])
     gate_p = y_p - 0.29
 
     # devices and their columns
-    columns = {net: [] for net in order}
+    pitch = SPREAD.get(name, COLUMN)
+    columns = {net: [] for net in track}
     right = ROW_X
     for row, y, gate_y in (("n", y_n, gate_n), ("p", y_p, gate_p)):
         x = ROW_X
         for drain, gate, source, w, l in rows[row]:
             place = transistor(cell, f"{row}mos", w, l, x, y)
             centre = sum(place["gate"]) / 2
-            jog = centre - place["s"] < COLUMN or place["d"] - centre < COLUMN
-            gate_x = place["d"] + COLUMN if jog else centre
+            jog = centre - place["s"] < pitch or place["d"] - centre < pitch
+            gate_x = place["d"] + pitch if jog else centre
             pad_y = y + max(w, 0.30) / 2
 
             # gate contact toward the channel
@@ -340,7 +368,7 @@ def draw_block(name):
                 else:
                     stack(cell, column_x, column_y, "m4", along_x=False, first="square")
                 columns[net].append((row, column_x, column_y))
-            x = max(place["d"], gate_x) + COLUMN - 0.15
+            x = max(place["d"], gate_x) + pitch - 0.15
         right = max(right, x)
 
     # rings
@@ -367,6 +395,7 @@ def draw_block(name):
             xs.append(BUS[net])
             via(cell, "via3", BUS[net], track[net])
         box(cell, "m3", min(xs) - 0.145, track[net] - 0.105, max(xs) + 0.145, track[net] + 0.105)
+        track[net] = (track[net], min(xs))
     return cell, y_p + width_p + 1.04, track
 
 
@@ -401,9 +430,11 @@ def draw_slice(tile):
     for name in ("lou_sa", "lou_wdrv", "lou_pre"):
         block, height, track = draw_block(name)
         cell.insert(pya.CellInstArray(block.cell_index(), pya.Trans(pya.Vector(0, um(y)))))
-        for net, track_y in track.items():
+        for net, (track_y, track_x) in track.items():
             if net in BUS:
                 reach[net].append(y + track_y)
+            elif net in PORTS:
+                label(cell, "m3", net, track_x, y + track_y)
         y += height + GAP
 
     # tiles
@@ -441,11 +472,49 @@ def draw_slice(tile):
         reach[net].append(turn)
 
     # bus and ports
+    # A bus that meets one track alone is drawn 0.72 um long for Metal4's area.
     for net, places in reach.items():
-        x = BUS[net]
-        box(cell, "m4", x - 0.10, 0.0, x + 0.10, max(places) + 0.145)
-        label(cell, "m4", net, x, 0.10)
+        x, low, high = BUS[net], min(places), max(places)
+        if high - low < 0.43:
+            high = low + 0.43
+        box(cell, "m4", x - 0.10, low - 0.145, x + 0.10, high + 0.145)
+        label(cell, "m4", net, x, low)
     return cell
+
+
+# RING COST
+# Without rings the strips' band between the NMOS and PMOS halves would close to a
+# poly space, from PD1's upper gate contact to PU1's lower one, and the tile's sides
+# would sit half an Activ space outside BL's pad and half a Metal2 space outside BLB.
+
+STRIP_BAND = (1.08, 2.30)
+BARE_TILE = ((BLB_X + 0.10 + 0.105) - (-0.06 - 0.105),
+             TILE_HEIGHT - (STRIP_BAND[1] - STRIP_BAND[0] - 0.18))
+
+
+def tap_area(cell):
+    """Area of the tap strips under cell: Activ drawn outside the kit's devices."""
+    strips = pya.Region()
+    shapes = cell.begin_shapes_rec(layer["activ"])
+    while not shapes.at_end():
+        if not shapes.cell().is_proxy():
+            strips.insert(shapes.shape().polygon.transformed(shapes.trans()))
+        shapes.next()
+    return strips.merged().area() * layout.dbu ** 2
+
+
+def report(tile, slice_cell):
+    tile_area = (TILE_X[1] - TILE_X[0]) * TILE_HEIGHT
+    bare = BARE_TILE[0] * BARE_TILE[1]
+    column = (TILE_X[1] - TILE_X[0]) * (16 * TILE_HEIGHT + 0.60)
+    size = slice_cell.dbbox()
+    print(f"slice: {size.width():.2f} x {size.height():.2f} um, {size.area():.1f} um2, "
+          f"ring strips {tap_area(slice_cell):.1f} um2")
+    print(f"tile: {TILE_X[1] - TILE_X[0]:.2f} x {TILE_HEIGHT:.2f} um, {tile_area:.2f} um2 "
+          f"with rings, {BARE_TILE[0]:.2f} x {BARE_TILE[1]:.2f} um, {bare:.2f} um2 without, "
+          f"{tile_area / bare:.2f} times")
+    print(f"column of 16 tiles: {column:.1f} um2 with rings, {16 * bare:.1f} um2 without, "
+          f"{column / (16 * bare):.2f} times")
 
 
 def main():
@@ -456,8 +525,7 @@ def main():
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
-        size = cell.dbbox()
-        print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
+    report(tile, slice_cell)
 
 
 main()

@@ -8,6 +8,7 @@ import klayout.db as db
 # GDS layer and datatype of the kit's layer map
 LAYERS = {
     "Activ": (1, 0),
+    "GatPoly": (5, 0),
     "Cont": (6, 0),
     "nSD": (7, 0),
     "nSD.block": (7, 21),
@@ -303,12 +304,41 @@ def rings(derived, dbu, report):
 
 # DRIVER
 
-def measure(path, cell_name=None, report=None):
+def netlist_devices(path, cell_name):
+    """MOS devices of the subcircuit cell_name in an extracted SPICE netlist."""
+    if not os.path.isfile(path):
+        raise LayoutError(f"{path}: no such file")
+    count, inside, found = 0, False, False
+    for line in open(path, errors="replace"):
+        words = line.split()
+        if words[:2] == [".subckt", cell_name]:
+            inside = found = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "Xx" and any(
+                word.startswith("sg13_lv_") for word in words):
+            count += 1
+    if not found:
+        raise LayoutError(f"{path}: no subcircuit {cell_name}")
+    return count
+
+
+def measure(path, cell_name=None, report=None, netlist=None):
+    """The figures of one GDS. With an extracted netlist, the GDS must hold as many
+    transistor channels as the netlist has MOS devices, or it is not the layout
+    that the netlist came from."""
     report = report or (lambda line: None)
     dbu, regions = load(path, cell_name)
+    gates = (regions["GatPoly"] & regions["Activ"]).merged().count()
+    if netlist is not None:
+        devices = netlist_devices(netlist, cell_name)
+        if devices != gates:
+            raise LayoutError(f"{path}: {gates} transistor channels against {devices} "
+                              f"devices of {cell_name} in {netlist}")
     derived = Derived(regions)
     open_rings, nwells, pregions = rings(derived, dbu, report)
     return {
+        "gates": gates,
         "lub_max_um": tie_distance(derived, dbu, report),
         "wide_metal_violations": wide_metal(derived, dbu, report),
         "open_rings": open_rings,
@@ -323,13 +353,17 @@ def main(argv=None):
     parser.add_argument("--cell", help="top cell, when the GDS has several")
     parser.add_argument("--figures-only", action="store_true",
                         help="the default: figures on stdout, diagnostics on stderr")
+    parser.add_argument("--netlist", help="the cell's extracted SPICE netlist, whose MOS "
+                        "devices must match the GDS's transistor channels (needs --cell)")
     arguments = parser.parse_args(argv)
 
     def report(line):
         print(line, file=sys.stderr)
 
     try:
-        figures = measure(arguments.gds, arguments.cell, report)
+        if arguments.netlist and not arguments.cell:
+            raise LayoutError("--netlist needs --cell")
+        figures = measure(arguments.gds, arguments.cell, report, arguments.netlist)
     except LayoutError as error:
         print(f"layout_rules: {error}", file=sys.stderr)
         return 2

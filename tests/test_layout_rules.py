@@ -323,7 +323,7 @@ def test_cli_prints_figures_only(tmp_path):
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
     assert [line.split(" = ")[0] for line in lines] == [
-        "lub_max_um", "wide_metal_violations", "open_rings", "nwells", "pregions"]
+        "gates", "lub_max_um", "wide_metal_violations", "open_rings", "nwells", "pregions"]
     values = dict(line.split(" = ") for line in lines)
     # the middle of each N+ device lies 2.5 um from the ring strips above and below
     assert float(values["lub_max_um"]) == pytest.approx(2.5, abs=TOLERANCE_UM)
@@ -379,3 +379,51 @@ def test_unknown_cell(tmp_path):
     drawing = Drawing()
     pregion_cell(drawing)
     assert_fails(run_cli(drawing.write(tmp_path), "--cell", "nocell"))
+
+
+# EXTRACTED NETLIST
+
+def two_gates(drawing):
+    """Two channels: one poly line across two separate diffusions."""
+    drawing.nplus(0, 0, 1, 0.5)
+    drawing.nplus(0, 1, 1, 1.5)
+    drawing.box("GatPoly", 0.4, -0.2, 0.53, 1.7)
+
+
+NETLIST = """* TOP, extracted
+.subckt TOP A B VSS
+X0 A G VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+{extra}.ends TOP
+.subckt OTHER A
+X9 A A A A sg13_lv_nmos w=1u l=1u
+.ends OTHER
+"""
+
+
+@pytest.mark.parametrize("extra, passes", [
+    ("X1 B G VSS VSS sg13_lv_nmos w=0.5u l=0.13u\n", True),
+    ("", False),
+    ("X1 B G VSS VSS sg13_lv_nmos w=0.5u l=0.13u\nX2 B G VSS VSS sg13_lv_pmos w=1u l=0.13u\n", False),
+])
+def test_netlist_devices_match_gates(tmp_path, extra, passes):
+    drawing = Drawing()
+    two_gates(drawing)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.format(extra=extra))
+    result = run_cli(drawing.write(tmp_path), "--cell", "TOP", "--netlist", str(netlist))
+    if passes:
+        assert result.returncode == 0, result.stderr
+        assert "gates = 2" in result.stdout.splitlines()
+    else:
+        assert_fails(result)
+
+
+def test_netlist_missing_or_without_cell(tmp_path):
+    drawing = Drawing()
+    two_gates(drawing)
+    path = drawing.write(tmp_path)
+    assert_fails(run_cli(path, "--cell", "TOP", "--netlist", str(tmp_path / "absent.spice")))
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(NETLIST.format(extra="").replace("TOP", "ELSE"))
+    assert_fails(run_cli(path, "--cell", "TOP", "--netlist", str(netlist)))
+    assert_fails(run_cli(path, "--netlist", str(netlist)))
