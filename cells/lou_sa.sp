@@ -10,10 +10,11 @@ XEQ DL PCHB DLB NW sg13_lv_pmos w=0.40u l=0.13u
 * 2.0/0.5 keeps the pair's own offset near 4 mV sigma
 XIN0 OUTB DLB TAIL PW sg13_lv_nmos w=2.00u l=0.50u
 XIN1 DIO DL TAIL PW sg13_lv_nmos w=2.00u l=0.50u
-* The weak tail runs from the end of precharge, so DIO and OUTB already sit at the
+* The weak tail runs from the end of precharge, so DIO and OUTB already sit near the
 * mirror's operating point when SAE arrives. Slewing them there on the SAE tail
-* alone took 1.4 ns at ss.
-XTB TAIL PCHB VSS PW sg13_lv_nmos w=0.30u l=1.00u
+* alone took 1.4 ns at ss. It also runs through every write, so it is kept to a
+* third of the SAE tail's current: 0.30/1.0 drew 55 uA a amplifier at tt.
+XTB TAIL PCHB VSS PW sg13_lv_nmos w=0.30u l=3.00u
 XTL TAIL SAE VSS PW sg13_lv_nmos w=0.50u l=1.00u
 
 * mirror load

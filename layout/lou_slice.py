@@ -251,9 +251,9 @@ def draw_cell():
 COLUMN = 0.52
 SPREAD = {"lou_sa": 0.80}   # wider columns, against coupling between the mirror's nodes
 TRACK = 0.42
-ROW_X = 4.80
-BUS = {"BL": 0.09, "VSS": 0.60, "PCHB": 1.10, "VDD": 2.20, "BLB": 2.85, "DL": 3.35,
-       "DLB": 3.85}
+ROW_X = 5.30
+BUS = {"BL": 0.09, "VSS": 0.60, "VDD": 2.20, "BLB": 2.85, "DL": 3.35, "PCHB": 3.85,
+       "DLB": 4.35}
 PORTS = ["BL", "BLB", "PCHB", "CS", "CSB", "DL", "DLB", "D", "WE", "SAE", "SO", "VDD", "VSS"]
 
 # Fingers left to right; NAME/k is one of k equal fingers, NAME~ has source and drain
@@ -273,14 +273,14 @@ ROWS = {
                      "dummy XMD/2", "XEO", "XP1", "XP2", "XRS", "XSP"]},
 }
 
-# Tracks from the NMOS row up; None leaves a track free. The two lines of each pair
-# lie on neighbouring tracks, and PCHB and SAE sit next to the PMOS row, so their
-# short stubs run beside each line of a pair for the same length.
+# Tracks from the NMOS row up; None leaves a track free. The two lines of a pair lie
+# a free track apart, each between tracks that move alike, and PCHB and SAE sit next
+# to the PMOS row, so their short stubs run beside each line for the same length.
 TRACKS = {
-    "lou_pre": ["VSS", "CS", "DL", "DLB", "BL", "BLB", "CSB", "PCHB", "VDD"],
-    "lou_wdrv": ["VSS", "S0", "S1", "WE", "D", "DB", "DL", "DLB", "VDD"],
-    "lou_sa": ["VSS", "TAIL", "DL", "DLB", "N1", "DIO", None, "OUTB", "SOB", "SO", "SAE",
-               "PCHB", "VDD"],
+    "lou_pre": ["VSS", "CS", "DL", "BL", None, "BLB", "DLB", "CSB", "PCHB", "VDD"],
+    "lou_wdrv": ["VSS", "S0", "S1", "WE", "D", "DB", "DL", None, "DLB", "VDD"],
+    "lou_sa": ["VSS", "TAIL", "DL", None, "DLB", "N1", "DIO", None, "OUTB", "SOB", "SO",
+               "SAE", "PCHB", "VDD"],
 }
 
 
