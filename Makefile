@@ -1,7 +1,7 @@
 CONFIG := signoff/louram.toml
 PYTHON ?= python3
 
-.PHONY: all checker test unit stim layout signoff pending
+.PHONY: all checker test unit stim layout pictures crossings signoff pending
 
 all: checker
 
@@ -15,6 +15,17 @@ stim:
 # The slice and the cell tile, from the kit's PCells, into build/gds
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lou_slice.py
+
+# Pictures of the slice for the README and the datasheet, committed in doc/images
+pictures: layout
+	klayout -zz -r layout/picture.py -rd gds=build/gds/lou_slice.gds -rd png=doc/images/lou_slice.png -rd width=260
+	klayout -zz -r layout/picture.py -rd gds=build/gds/lou_slice.gds -rd png=doc/images/lou_tiles.png -rd rows=4 -rd width=260
+
+# The blocks' shortest benches at the corner crossings, outside CI (doc/notes/crossings.md)
+CROSSINGS := ff_lv,ss_bcs,ff_wcs,ff_cold,sf_hv,fs_hv,tt_lv,tt_hv
+crossings: layout
+	signoff sim crossings/louram_crossings.toml snm write retention sense access sequence standby \
+	  --corner $(CROSSINGS) -j 6 --out build/crossings
 
 unit:
 	$(PYTHON) -m pytest -q tests

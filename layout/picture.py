@@ -2,7 +2,8 @@ import os
 
 import pya
 
-# klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG [-rd window=x1,y1,x2,y2] [-rd width=PIXELS]
+# klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG [-rd rows=N] [-rd width=PIXELS]
+# rows=N shows only the top N tile rows of the slice.
 view = pya.LayoutView()
 view.load_layout(gds, 0)
 view.max_hier()
@@ -12,10 +13,9 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 
-if "window" in globals():
-    box = pya.DBox(*[float(value) for value in window.split(",")])
-else:
-    box = view.active_cellview().cell.dbbox()
+box = view.active_cellview().cell.dbbox()
+if "rows" in globals():
+    box = pya.DBox(-1.2, box.top - int(rows) * 4.33 - 0.4, 4.0, box.top + 0.1)
 pixels = int(globals().get("width", "400"))
 view.zoom_box(box)
 view.save_image(png, pixels, int(pixels * box.height() / box.width()))

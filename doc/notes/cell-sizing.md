@@ -22,3 +22,21 @@ and narrow.
 Figures of the final cell, from op decks outside signoff: read current 38.6 uA at ss,
 -40 C, 1.08 V, and leakage 6.94 nA a cell at ff, 125 C (1.78 uA for 256 cells). The
 mismatch runs of the three cell rows are in the README's results table.
+
+## Mismatch runs of 300 samples
+
+The two margin rows were run once more with 300 samples, outside CI, on the extracted
+cell (`signoff sim signoff/louram.toml snm --corner ff --samples 300 -j 2` and
+`signoff sim signoff/louram.toml write --corner ss --samples 300 -j 2`), beside the
+30-sample figures of the same corners and cell (`signoff sim signoff/louram.toml snm
+write retention -j 2`):
+
+| Row | Corner | Samples | Mean | Sigma | Mean minus 3 sigma | Limit |
+|---|---|---|---|---|---|---|
+| read_snm | ff | 30 | 161.8 mV | 8.0 mV | 137.7 mV | 80 mV |
+| read_snm | ff | 300 | 159.2 mV | 9.2 mV | 131.7 mV | 80 mV |
+| write_margin | ss | 30 | 307.5 mV | 17.5 mV | 255.0 mV | 150 mV |
+| write_margin | ss | 300 | 307.8 mV | 20.4 mV | 246.5 mV | 150 mV |
+
+The 300-sample sigmas are 14 % and 17 % above the 30-sample ones, within the spread
+expected of a 30-sample estimate, and both rows keep more than 50 mV over their limits.
