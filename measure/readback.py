@@ -1,8 +1,10 @@
 """Read-back of the full-macro benches: data read, access time, wordline selects.
 
 Run as ``python3 -m measure.readback NAME`` from the project root after the
-deck. It reads pins.txt (and wl.txt, cs.txt) from $SIGNOFF_DIR, as written by
-ngspice ``wrdata`` with ``wr_vecnames`` set, and benches/stim/NAME.ops.
+deck. It reads pins.txt (and wl.txt, cs.txt, split.txt) from $SIGNOFF_DIR, as
+written by ngspice ``wrdata`` with ``wr_vecnames`` set, and benches/stim/NAME.ops.
+The checkerboard also gives split_mv, the least |DL - DLB| of bit group 3 at the
+rise of SAE through VDD/2 over the reads of column 15 (address bits A1:A0 = 3).
 """
 
 import argparse
@@ -22,8 +24,9 @@ CLOCK_SEARCH_NS = (-1.0, 2.0)   # around the nominal edge, for the buffered cloc
 HIGH = 0.7
 LOW = 0.3
 
+SPLIT_COLUMN = 3                # A1:A0 of column 15, the slice of bit group 3
 FILES = {
-    "checker": ["pins"],
+    "checker": ["pins", "split"],
     "access": ["pins"],
     "sequence": ["pins", "wl"],
     "decode": ["pins", "wl", "cs"],
@@ -32,6 +35,7 @@ VECTORS = {
     "pins": ["v(clk)"] + [f"v(q{bit})" for bit in range(4)],
     "wl": [f"v(xdut.wl{row})" for row in range(16)],
     "cs": [f"v(xdut.cs{column})" for column in range(4)],
+    "split": ["v(xdut.sae)", "v(xdut.xbit3.dl)", "v(xdut.xbit3.dlb)"],
 }
 
 
@@ -295,6 +299,25 @@ def select_errors(ops, times, lines, selects, vdd):
     return errors
 
 
+def least_split(ops, times, lines, vdd):
+    """Least |DL - DLB| at the SAE rise over the reads of column 15, with its cycle.
+
+    Returns (None, reason) when a read of that column has no SAE rise."""
+    sae, dl, dlb = (lines[name] for name in VECTORS["split"])
+    least = None
+    reads = [cycle for cycle in ops.cycles if cycle.op == "R" and cycle.column == SPLIT_COLUMN]
+    if not reads:
+        return None, f"no read of column {SPLIT_COLUMN} in the cycles"
+    for cycle in reads:
+        rising = crossings(times, sae, vdd / 2, cycle.edge, cycle.edge + ops.period, rising=True)
+        if not rising:
+            return None, f"SAE does not rise in read cycle {cycle.index}"
+        split = abs(value_at(times, dl, rising[0]) - value_at(times, dlb, rising[0]))
+        if least is None or split < least[0]:
+            least = (split, cycle.index)
+    return least, None
+
+
 def measure(name, run_dir, ops_path, vdd):
     """Figures of one bench as (name, value) pairs, and notes for the log."""
     if name not in FILES:
@@ -330,6 +353,13 @@ def measure(name, run_dir, ops_path, vdd):
         figures.append(("bits_ok", bits_ok))
         if access_valid:
             figures.append(("t_access_max_ns", slowest[0] / NS))
+        split_times, lines = waves["split"]
+        least, reason = least_split(ops, split_times, lines, vdd)
+        if least is None:
+            notes.append("no split_mv: " + reason)
+        else:
+            notes.append(f"least split at SAE in read cycle {least[1]}")
+            figures.append(("split_mv", least[0] * 1e3))
     elif name == "access":
         if access_valid:
             figures.append(("t_access_ns", slowest[0] / NS))

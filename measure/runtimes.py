@@ -1,4 +1,9 @@
-"""Per-bench ngspice analysis time, read from the run logs that signoff keeps."""
+"""Per-bench ngspice analysis time, read from the run logs that signoff keeps.
+
+A deck's run.log has ngspice's "Total analysis time" line (the last one counts); a
+command bench's command.log repeats one such line for each deck it runs, and the
+run's time is their sum.
+"""
 
 import argparse
 import pathlib
@@ -12,16 +17,24 @@ class MissingLogs(Exception):
     pass
 
 
+def run_time(log):
+    """Analysis time of one run from its log, or None if the log has none."""
+    found = [float(value) for value in TIME.findall(log.read_text(errors="replace"))]
+    if not found:
+        return None
+    return sum(found) if log.name == "command.log" else found[-1]
+
+
 def bench_times(build):
-    """Map bench name to the analysis times of its runs, one a run.log."""
+    """Map bench name to the analysis times of its runs, one a run.log or command.log."""
     times = {}
-    logs = sorted(pathlib.Path(build).glob("*/spec/*/*/run.log"))
+    build = pathlib.Path(build)
+    logs = sorted(build.glob("*/spec/*/*/run.log")) + sorted(build.glob("*/spec/*/*/command.log"))
     if not logs:
-        raise MissingLogs(f"no run.log under {build}/*/spec/BENCH/RUN")
+        raise MissingLogs(f"no run.log or command.log under {build}/*/spec/BENCH/RUN")
     for log in logs:
         bench = log.parent.parent.name
-        found = TIME.findall(log.read_text(errors="replace"))
-        times.setdefault(bench, []).append(float(found[-1]) if found else None)
+        times.setdefault(bench, []).append(run_time(log))
     return times
 
 

@@ -16,7 +16,9 @@ STEP = 0.01 * NS
 EDGE = 0.1 * NS
 CLOCK_DELAY = 0.08 * NS
 WORDLINE_DELAY = 0.5 * NS
+SAE_DELAY = 1.0 * NS
 SELECT_MOVE = 6.0 * NS
+SPLIT_CASE = ROOT / "tests" / "cases" / "readback_split.ops"
 
 
 # SYNTHETIC WAVEFORMS
@@ -39,7 +41,7 @@ def step_to(points, time, level):
 class Bench:
     """Ideal macro behaviour on the case's cycles, with hooks to break it."""
 
-    def __init__(self, ops_path=CASE, access=1.0, q_moves=None):
+    def __init__(self, ops_path=CASE, access=1.0, q_moves=None, splits=None, no_sae=(), sae_shift=0.0):
         self.ops = readback.read_ops(ops_path)
         self.end = self.ops.stop
         self.signals = {}
@@ -81,6 +83,32 @@ class Bench:
                     step_to(points, before.edge + SELECT_MOVE, level)
             self.signals[f"v(xdut.cs{column})"] = points
 
+        # Bit group 3's data lines: precharged to VDD, the low side falls from the
+        # wordline's rise, by splits[cycle] mV (200 by default) at SAE, and on to 0 V.
+        # Writes drive them rail to rail; SAE rises in reads only.
+        splits = splits or {}
+        sae = [(0.0, 0.0)]
+        lines = {"v(xdut.xbit3.dl)": [(0.0, VDD)], "v(xdut.xbit3.dlb)": [(0.0, VDD)]}
+        for cycle in self.ops.cycles:
+            if cycle.op == "N":
+                continue
+            start = cycle.edge + CLOCK_DELAY + WORDLINE_DELAY
+            fire = cycle.edge + CLOCK_DELAY + SAE_DELAY
+            bit = (cycle.q if cycle.op == "R" else cycle.data)[0]
+            low = "v(xdut.xbit3.dlb)" if bit == "1" else "v(xdut.xbit3.dl)"
+            points = lines[low]
+            if cycle.op == "R":
+                if cycle.index not in no_sae:
+                    step_to(sae, fire + sae_shift * NS, VDD)
+                    step_to(sae, fire + 3 * NS, 0.0)
+                split = splits.get(cycle.index, 200.0) * 1e-3
+                points += [(start, VDD), (fire, VDD - split), (fire + 1 * NS, 0.0)]
+            else:
+                points += [(start, VDD), (start + 0.2 * NS, 0.0)]
+            points += [(cycle.edge + 5 * NS, 0.0), (cycle.edge + 5.5 * NS, VDD)]
+        self.signals["v(xdut.sae)"] = sae
+        self.signals.update(lines)
+
     def pulse(self, name, start_ns, stop_ns, level):
         """Replace a signal by level between two times."""
         old = self.signals[name]
@@ -92,7 +120,7 @@ class Bench:
                   (stop + EDGE / 2, interpolate(old, stop + EDGE / 2))]
         self.signals[name] = before + middle + after
 
-    def write(self, folder, kinds=("pins", "wl", "cs"), single_scale=True, end=None, drop=()):
+    def write(self, folder, kinds=("pins", "wl", "cs", "split"), single_scale=True, end=None, drop=()):
         folder = pathlib.Path(folder)
         end = self.end if end is None else end
         count = int(round(end / STEP))
@@ -112,9 +140,9 @@ class Bench:
         return folder
 
 
-def figures(bench, tmp_path, name, **options):
+def figures(bench, tmp_path, name, ops=CASE, **options):
     bench.write(tmp_path, **options)
-    values, _ = readback.measure(name, tmp_path, CASE, VDD)
+    values, _ = readback.measure(name, tmp_path, ops, VDD)
     return dict(values)
 
 
@@ -147,7 +175,8 @@ def test_access_worst_read(tmp_path, times):
 
 def test_checker_figures(tmp_path):
     result = figures(Bench(access={2: 1.1, 3: 1.7, 6: 1.3}), tmp_path, "checker")
-    assert result == {"bits_ok": 12, "t_access_max_ns": pytest.approx(1.7, abs=0.005)}
+    assert result == {"bits_ok": 12, "t_access_max_ns": pytest.approx(1.7, abs=0.005),
+                      "split_mv": pytest.approx(200.0, abs=0.5)}
 
 
 def test_glitch_on_read_bit_counts_toward_access(tmp_path):
@@ -161,14 +190,14 @@ def test_glitch_on_read_bit_counts_toward_access(tmp_path):
 
 def test_wrong_bit_counted(tmp_path):
     bench = Bench(q_moves={(3, 2): VDD})
-    assert figures(bench, tmp_path, "checker") == {"bits_ok": 11}
+    assert figures(bench, tmp_path, "checker")["bits_ok"] == 11
     assert figures(bench, tmp_path, "access") == {}
 
 
 @pytest.mark.parametrize("move", [{(3, 2): 0.4 * VDD}, {(2, 1): 0.6 * VDD}])
 def test_mid_level_bit_counted_wrong(tmp_path, move):
     bench = Bench(q_moves=move)
-    assert figures(bench, tmp_path, "checker") == {"bits_ok": 11}
+    assert figures(bench, tmp_path, "checker")["bits_ok"] == 11
 
 
 def test_late_bit_counted_wrong(tmp_path):
@@ -192,6 +221,71 @@ def test_both_wrdata_layouts(tmp_path):
     single = figures(bench, tmp_path, "sequence")
     repeated = figures(bench, tmp_path, "sequence", single_scale=False)
     assert single == repeated
+
+
+# SPLIT AT SAE
+
+@pytest.mark.parametrize("splits, least", [
+    ({2: 300.0, 4: 210.0, 6: 250.0}, 210.0),
+    ({2: 300.0, 4: 260.0, 6: 180.0}, 180.0),     # a read of 0: DL falls, DLB stays
+    ({2: 150.0, 3: 90.0, 4: 260.0, 6: 170.0}, 150.0),   # column 12's read is not column 15's
+])
+def test_split_known_answer(tmp_path, splits, least):
+    bench = Bench(SPLIT_CASE, splits=splits)
+    result = figures(bench, tmp_path, "checker", ops=SPLIT_CASE)
+    assert result["bits_ok"] == 16
+    assert result["split_mv"] == pytest.approx(least, abs=0.5)
+
+
+@pytest.mark.parametrize("shift, split", [(0.3, 500.0), (-0.25, 100.0)])
+def test_split_is_taken_at_the_sae_rise(tmp_path, shift, split):
+    # SAE moves, the data lines do not: the low line is 1.2 V at the wordline's rise,
+    # 1.0 V at the nominal SAE and falls on at 1 V/ns
+    bench = Bench(SPLIT_CASE, sae_shift=shift)
+    result = figures(bench, tmp_path, "checker", ops=SPLIT_CASE)
+    assert result["split_mv"] == pytest.approx(split, abs=0.5)
+
+
+def test_split_file_missing_fails(tmp_path):
+    Bench().write(tmp_path)
+    (tmp_path / "split.txt").unlink()
+    result = run_cli(tmp_path, "checker")
+    assert result.returncode != 0 and result.stdout == ""
+    assert "split.txt: missing" in result.stderr
+
+
+@pytest.mark.parametrize("damage", [
+    lambda path: corrupt(path, "split", lambda lines: lines[:1]),
+    lambda path: corrupt(path, "split", lambda lines: lines[: len(lines) // 2]),
+    lambda path: corrupt(path, "split", lambda lines: lines[:50] + [lines[50].replace("e", "x", 1)] + lines[51:]),
+])
+def test_bad_split_file_fails(tmp_path, damage):
+    Bench().write(tmp_path)
+    damage(tmp_path)
+    result = run_cli(tmp_path, "checker")
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_split_vector_missing_fails(tmp_path):
+    Bench().write(tmp_path, drop=("v(xdut.xbit3.dlb)",))
+    result = run_cli(tmp_path, "checker")
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_no_sae_rise_gives_no_split(tmp_path):
+    bench = Bench(SPLIT_CASE, no_sae=(4,))
+    bench.write(tmp_path)
+    result = run_cli(tmp_path, "checker", ops=SPLIT_CASE)
+    assert result.returncode == 0
+    assert "split_mv" not in result.stdout and "bits_ok = 16" in result.stdout
+    assert "SAE does not rise in read cycle 4" in result.stderr
+
+
+def test_cli_prints_split(tmp_path):
+    Bench(SPLIT_CASE, splits={2: 321.0, 4: 321.0, 6: 321.0}).write(tmp_path)
+    result = run_cli(tmp_path, "checker", ops=SPLIT_CASE)
+    assert result.returncode == 0
+    assert "split_mv = 321" in result.stdout.splitlines()[-1]
 
 
 # WORDLINES AND SELECTS

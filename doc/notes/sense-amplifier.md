@@ -68,3 +68,49 @@ which keeps the binding row `sense_split` (offset over split within plus and min
 The tails draw 45 to 95 uA while SAE is high, and the pre-bias about 15 uA in every
 access phase, more than the plan's 30 uA share for four amplifiers. The supply-current
 row shows the total.
+
+## The sense bench as two decks
+
+`measure/sense.py` runs the read (`benches/sense_read.sp`) and the offset sweep of
+`lou_sa` alone (`benches/sense_offset.sp`) as two decks. On the schematic slice
+(commit ac5a506) the figures without mismatch are those of the single deck to the
+last digit at tt and ss, and 30 mismatch samples at ss
+(`signoff sim signoff/louram.toml sense --corner ss --samples 30 -j 3`) agree within
+noise; the offset samples differ because the separate amplifier now draws its
+mismatch first in its own deck:
+
+| ss, 30 samples | Offset mean | Offset sigma | Least split at SAE | Offset over split, mean -3 / +3 sigma |
+|---|---|---|---|---|
+| one deck | 8.6 mV | 16.4 mV | 209 mV | -0.169 / 0.244 |
+| two decks, schematic slice | 12.8 mV | 14.7 mV | 211 mV | -0.134 / 0.243 |
+| two decks, drawn slice (df3bf92, trtol=20) | 8.2 mV | 13.8 mV | 101 mV | -0.252 / 0.382 |
+
+## Split at SAE against the checkerboard (review R4)
+
+`measure/readback.py checker` prints `split_mv`, the least |DL - DLB| of bit group 3
+at the rise of SAE through VDD/2 over the 16 reads of column 15 (A1:A0 = 3). The
+sense bench reads a stored 1 in row 15 from the precharged operating point. Without
+mismatch:
+
+| Slice | Corner | sense | checker, least | Difference | checker, reads of 1 / of 0 |
+|---|---|---|---|---|---|
+| schematic (ac5a506) | tt | 550.7 mV | 482.0 mV | +14.2 % | 531.3 / 482.0 mV |
+| schematic (ac5a506) | sf | 298.5 mV | 268.7 mV | +11.1 % | 296.5 / 268.7 mV |
+| drawn (df3bf92) | tt | 271.7 mV | 263.9 mV | +3.0 % | 263.9 / 297.7 mV |
+| drawn (df3bf92) | sf | 157.3 mV | 154.5 mV | +1.8 % | 154.5 / 180.7 mV |
+
+With the schematic slice a read of 0 (DL falling) is the weaker by 9 %, and the bench,
+which reads a 1, misses the 5 %; the same read agrees (+3.6 % and +0.7 % for a 1; a
+scratch copy of the read deck with a stored 0 gave 493.5 and 267.5 mV, +2.4 % and
+-0.4 %). With the drawn slice a read of 1 is the weaker, and the bench is within 5 %
+at both corners once the other 15 cells of column 15 hold a value: left at their
+balance point by the operating point, they pushed both bitlines up during the read
+and the split came out 322 mV at tt, 22 % above the checkerboard's.
+
+    signoff sim signoff/louram.toml checker --corner tt,sf -j 2 --out build/sense/checker
+    signoff sim signoff/louram.toml sense --corner tt,ss,sf --samples 0 --out build/sense/nom -j 3
+
+The checkerboard ran with `tran 50p 1290n`. At tt it took 33 minutes on the shared
+machine, past signoff's 30, so it was run again with `minutes = 60` on the checker
+bench in a copy of the configuration. Both benches used the `[spice]` options of
+df3bf92; with `trtol=20` added, the sense bench's split at tt is 276 mV.

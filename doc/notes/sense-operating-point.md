@@ -37,3 +37,9 @@ switched off. The sweep's first point then solves the amplifier alone.
 figure for all 30 samples, each operating point by plain gmin stepping, in 28 s of
 analysis a sample on average (35 s at most), where a passing sample took about 94 s
 before.
+
+The sense bench is now a command (`measure/sense.py`) that runs the read
+(`benches/sense_read.sp`) and the sweep (`benches/sense_offset.sp`) as two decks, so
+the separate amplifier no longer shares the macro's matrix and `Vdd_off` is gone; the
+figures are unchanged (tt and ss without mismatch to the last digit, and the 30 ss
+samples within noise, in the sense-amplifier note).
