@@ -4,7 +4,7 @@
 
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3)
-tran 50p 70n
+tran 50p 70n 0 70p
 set wr_vecnames
 set wr_singlescale
 wrdata pins.txt v(clk) v(q0) v(q1) v(q2) v(q3)

@@ -5,7 +5,7 @@
 .control
 save v(clk) v(q0) v(q1) v(q2) v(q3)
 save v(xdut.sae) v(xdut.xbit3.dl) v(xdut.xbit3.dlb)
-tran 50p 1290n
+tran 50p 1290n 0 70p
 set wr_vecnames
 set wr_singlescale
 wrdata pins.txt v(clk) v(q0) v(q1) v(q2) v(q3)

@@ -4,7 +4,7 @@
 
 .control
 save v(clk) i(vddm)
-tran 50p 130n
+tran 50p 130n 0 70p
 set wr_vecnames
 set wr_singlescale
 wrdata supply.txt i(vddm)
