@@ -1,5 +1,6 @@
 CONFIG := signoff/louram.toml
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 
 .PHONY: all checker test unit stim layout pictures crossings signoff pending
 
@@ -30,11 +31,13 @@ crossings: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# signoff runs every configuration; the pending list is printed whatever it says
+# signoff runs every configuration, the macro's first so that its checkerboards start
+# the run; the pending list is printed whatever it says
+CONFIGS := signoff/louram.toml $(filter-out signoff/louram.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 test: unit layout
 	status=0; \
-	for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
+	for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \

@@ -55,8 +55,11 @@ figures quoted are from the runs named in the README's results table.
      - The ``sense`` bench reads column 15 on the whole ``louram``. Only the offset
        uses a separate ``lou_sa``, loaded by four mux legs, the write driver and
        ``lou_dout``.
-     - Row ``sense_split``. The comparison of its split with the split at SAE in
-       ``checker`` at tt and sf is not run yet.
+     - Row ``sense_split``. Without mismatch, the sense bench's split against the
+       checkerboard's least split at SAE (``split_mv``) on the drawn slice: 271.7
+       against 263.9 mV at tt (+3.0 %) and 157.3 against 154.5 mV at sf (+1.8 %).
+       On the schematic slice the bench read 14 % and 11 % high, because a read of
+       0 was the weaker there and the bench reads a 1 (sense-amplifier note).
    * - R5
      - CI time: five full checkerboards, 600 mismatch samples and the layout checks
        do not fit 30 minutes on 8 cores.
@@ -74,8 +77,9 @@ figures quoted are from the runs named in the README's results table.
      - Targets carry two standard errors: read SNM sigma at most 15 mV with a mean of
        at least 150 mV, write margin sigma at most 30 mV with a mean of at least
        300 mV.
-     - Rows ``read_snm`` and ``write_margin``. The runs with two further seeds are
-       not done yet.
+     - Rows ``read_snm`` and ``write_margin``. One run of 300 samples each
+       (``read_snm`` at ff, ``write_margin`` at ss, the worst corners of CI) outside
+       CI, recorded in the cell-sizing note: 131.7 mV and 246.5 mV.
    * - R7
      - A slice on column 0 of each group misses three cells of wordline delay, since
        column 15 is the far end.
@@ -113,6 +117,46 @@ figures quoted are from the runs named in the README's results table.
      - Shares of 2 uA array, 4 uA periphery and 1 uA wells. The cell's pull-up is
        0.40 um long and its pass gate 0.20 um wide, which brings it to 7 nA at ff.
      - Row ``standby_leakage`` at ff.
+   * - R12
+     - A cell tile that ties its own strips to the rails makes NW one net with VDD
+       and PW one with VSS, so the lone cell fails LVS and no extracted cell
+       reaches ``read_snm``.
+     - serious
+     - The tile has no via from a strip to a rail. The slice adds those vias at
+       the edge strips, where the rails cross them.
+     - ``signoff/lou_cell.toml``: DRC, LVS (6 devices, 7 ports) and the row
+       ``cell_read_snm`` on the lone extracted cell; ``snm`` in
+       ``signoff/louram.toml`` simulates the extracted cell.
+   * - R13
+     - ``lou_slice`` instantiates ``lou_col``, which the slice's LVS cannot find
+       unless listed, and a drawn ``lou_cell`` with nothing above it would turn the
+       192 cells of columns 0 to 2 into extracted tiles under their estimated wires.
+     - serious
+     - ``lou_col`` is listed in ``signoff/louram.toml`` and in
+       ``signoff/lou_slice.toml``.
+     - The deck of ``access`` at ss holds ``lou_col`` with schematic cells and the
+       extracted ``lou_slice``; the deck of ``snm`` holds the extracted
+       ``lou_cell``. Both were read (runs named in the README).
+   * - R14
+     - DRC and LVS cannot see an open ring: with one strip cut, the well still
+       reaches its rail and every device stays within LU.b of a tie.
+     - serious
+     - ``measure/layout_rules.py`` reports every n-well and p-region that no
+       closed, contacted tap loop of its own carrier encloses.
+     - ``tests/test_layout_rules.py`` (closed ring and 0.5 um gap for both
+       carriers); row ``open_rings`` of ``signoff/lou_slice.toml``; the planted
+       fault ``tests/faults/open_ring.patch`` cuts the bottom strip of every block
+       ring while DRC and LVS stay clean.
+   * - R15
+     - The slice draws only part of some estimated wires, so removing a whole
+       estimate loses wire and keeping it counts the drawn part twice.
+     - minor
+     - Column 3's bitline estimates are removed, the data lines keep the 10 um
+       across the group (2 fF of 6 fF), the wordlines keep 12 of 16 spans (6 fF of
+       8 fF), and SO, the column selects and the control lines keep theirs. The
+       split is noted beside each capacitor.
+     - Comments in ``lou_bit`` and ``louram``; extracted loads of the slice
+       against the removed estimates in the drawn-slice note.
    * - D1
      - The checkerboard depends only on A2 xor A0, so a decoder that ignores A5 (or
        A1, A3, A4), or D bits swapped between groups, still reads back 256 bits.

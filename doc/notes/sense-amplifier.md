@@ -65,9 +65,11 @@ version and moved SAE so that the split at SAE is at least 209 mV at every corne
 which keeps the binding row `sense_split` (offset over split within plus and minus
 0.5) met with its worst at 0.244, at ss.
 
-The tails draw 45 to 95 uA while SAE is high, and the pre-bias about 15 uA in every
-access phase, more than the plan's 30 uA share for four amplifiers. The supply-current
-row shows the total.
+A DC run of one amplifier at tt with the data lines at 1.15 V drew 55 uA with PCHB
+high and SAE low, and 133 uA with SAE high, both tails and the second stage together.
+The pre-bias flows in every access phase, writes too, and with the drawn slice's
+loads the supply current rose over its limit. The pre-bias tail is now 0.30/3.0,
+which draws 22.5 uA with SAE low and 109 uA with SAE high (drawn-slice note).
 
 ## The sense bench as two decks
 

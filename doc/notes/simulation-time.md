@@ -46,12 +46,14 @@ in all.
 
 That is about 0.95 s of CPU per simulated nanosecond on a quiet machine. The five checkerboards run in
 parallel in CI, so the critical chain is one checkerboard of about 21 minutes.
-The sense bench starts its read from the precharged operating point 1 ns into the run
-and stops at 5 ns, then sweeps the separate amplifier in 1 mV steps; a mismatch
-sample took 28 s of analysis on average and 35 s at most at ss
-(`signoff sim signoff/louram.toml sense --corner ss --samples 30 -j 8`), after the fix
-in the sense-bench note. The cell benches take about 1 s a sample,
-most of it the model load.
+The sense bench was then one deck that read from the precharged operating point and
+swept the separate amplifier in the same matrix, 28 s of analysis a mismatch sample on
+average at ss. It is now two decks: the read clocks at 0.1 ns and stops once SAE
+crosses VDD/2, then `lou_sa` alone is swept. At ss a sample took 12 s of analysis on
+average (10 s median, 24 s at most) on a loaded machine, against 36 to 48 s for the
+one deck on the same samples (sense-amplifier note). Most of the rest is the operating
+point's gmin stepping. The plan's 10 s a sample is met by the median only. The cell
+benches take about 1 s a sample, most of it the model load.
 
 ## Where the time goes
 
