@@ -267,6 +267,8 @@ ROWS = {
     "lou_wdrv": {"n": ["XN0/2", "XN0/2", "XE0/2", "XE0/2", "XE1/2", "XE1/2", "XN1/2",
                        "XN1/2", "XIN"],
                  "p": ["XK0", "XK1", "XIP"]},
+    "lou_dout": {"n": ["XEN", "XGN", "XFN", "XB0N", "XB1N", "XDN/2", "XDN/2"],
+                 "p": ["XEP", "XGP", "XFP", "XB0P", "XB1P", "XDP/2", "XDP/2"]},
     "lou_sa": {"n": ["dummy XIN0/2", "XIN0/2", "XIN1/2", "XIN1/2", "XIN0/2", "dummy XIN0/2",
                      "XTB", "XTL", "XN1", "XN2", "XSN"],
                "p": ["XPC0", "XEQ~", "XPC1~", "dummy XMD/2", "XMD/2", "XMO/2", "XMO/2", "XMD/2",
@@ -279,9 +281,18 @@ ROWS = {
 TRACKS = {
     "lou_pre": ["VSS", "CS", "DL", "BL", None, "BLB", "DLB", "CSB", "PCHB", "VDD"],
     "lou_wdrv": ["VSS", "S0", "S1", "WE", "D", "DB", "DL", None, "DLB", "VDD"],
+    "lou_dout": ["VSS", "QLE", "QLEB", "SO", "X", "XF", "Y", "Q", "VDD"],
     "lou_sa": ["VSS", "TAIL", "DL", None, "DLB", "N1", "DIO", None, "OUTB", "SOB", "SO",
                "SAE", "PCHB", "VDD"],
 }
+
+
+def ports(name):
+    """The ports of the subcircuit in cells/NAME.sp."""
+    for line in open(os.path.join("cells", f"{name}.sp")):
+        if line.startswith(".subckt"):
+            return line.split()[2:]
+    raise ValueError(f"cells/{name}.sp has no .subckt line")
 
 
 def netlist(name):
@@ -321,8 +332,9 @@ def fingers(name, row):
     return result
 
 
-def draw_block(name):
-    """Returns the block cell, its height, and each net's track as (y, left end)."""
+def draw_block(name, bus=True):
+    """Returns the block cell, its height, and each net's track as (y, left end). The
+    tracks of nets that join blocks reach the bus, where the slice lands its vias."""
     cell = layout.create_cell(name)
     rows = {row: fingers(name, row) for row in ("n", "p")}
     nets = {net for row in rows.values() for finger in row for net in finger[:3]}
@@ -391,10 +403,12 @@ def draw_block(name):
                 box(cell, "m4", column_x - 0.145, track[net], column_x + 0.145, column_y)
                 via(cell, "via3", column_x, track[net])
         xs = [column_x for _, column_x, _ in places]
-        if net in BUS:
+        if bus and net in BUS:
             xs.append(BUS[net])
-            via(cell, "via3", BUS[net], track[net])
+        xs.append(max(xs[0] + 0.40, max(xs)))   # 0.69 um at least, for Metal3's area
         box(cell, "m3", min(xs) - 0.145, track[net] - 0.105, max(xs) + 0.145, track[net] + 0.105)
+        if net in ports(name):
+            label(cell, "m3", net, min(xs), track[net])
         track[net] = (track[net], min(xs))
     return cell, y_p + width_p + 1.04, track
 
@@ -432,6 +446,7 @@ def draw_slice(tile):
         cell.insert(pya.CellInstArray(block.cell_index(), pya.Trans(pya.Vector(0, um(y)))))
         for net, (track_y, track_x) in track.items():
             if net in BUS:
+                via(cell, "via3", BUS[net], y + track_y)
                 reach[net].append(y + track_y)
             elif net in PORTS:
                 label(cell, "m3", net, track_x, y + track_y)
@@ -521,7 +536,9 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     tile = draw_cell()
     slice_cell = draw_slice(tile)
-    for cell in (tile, slice_cell):
+    latch = draw_block("lou_dout", bus=False)[0]
+    blocks = [layout.cell(name) for name in ("lou_pre", "lou_wdrv", "lou_sa")]
+    for cell in [tile, slice_cell, latch] + blocks:
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
