@@ -1,18 +1,14 @@
 * sense read: data-line split at SAE on column 15 of the whole macro
-* Run by measure/sense.py, which sets ROOT and signoff's SIGNOFF_HEADER and
-* SIGNOFF_NETLIST. The netlist comes before macro.inc: ngspice keeps the first
-* definition of a subcircuit and ignores a redefinition, so a block that signoff
-* supplies (extracted or not) replaces the project's copy.
+* signoff's netlist comes before macro.inc: ngspice keeps the first definition of a
+* subcircuit, so the blocks that signoff supplies replace the project's copies.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/benches/macro.inc
 
-* Direct Newton never converges on the whole macro's first operating point, so
-* ngspice goes straight to gmin stepping, in steps of up to a factor of 100: over 30
-* mismatch samples at ss it took 460 iterations on average (270 to 1050), against
-* 550 with the default 10 and more with 30, 300 or 1000; the 255 free cells make the
-* spread. The transient then takes about 170. With autostop it ends as soon as SAE
-* has crossed VDD/2, the one measure of the netlist; 4 ns is only a bound.
+* Direct Newton never converges on the macro's first operating point, so ngspice
+* goes straight to gmin stepping, in steps of up to 100 (460 iterations on average
+* over 30 samples at ss, against 550 with the default 10). autostop ends the run once
+* SAE has crossed VDD/2, the netlist's one measure; 4 ns is only a bound.
 .option noopiter gminfactor=100 autostop
 .meas tran sae_rise when v(xdut.sae)='vdd/2' rise=1
 
@@ -32,21 +28,17 @@ VIN_D0 in_d0 0 0
 VIN_D1 in_d1 0 0
 VIN_D2 in_d2 0 0
 VIN_D3 in_d3 0 0
-* The cell's nets by the schematic's names and by the drawn slice's flat ones.
-* ngspice ignores an .ic on a node that does not exist only when its value is a
-* plain number, so Q starts at 1 V, below every corner's supply, and the cell
-* pulls it to VDD long before the wordline opens. A preset that took no hold shows
-* as a split that is not positive, which measure/sense.py refuses.
+* Each cell is named as in the schematic and as in the drawn slice. ngspice skips an
+* .ic on a missing node only when its value is a plain number, so Q starts at 1 V and
+* the cell pulls it to VDD before the wordline opens. A preset that did not take
+* gives a split that is not positive, which measure/sense.py refuses.
 .ic v(xdut.xbit3.xslice.xcol.xc15.q)=1 v(xdut.xbit3.xslice.xcol.xc15.qb)=0
 .ic v(xdut.xbit3.xslice.xcol_xc15_q)=1 v(xdut.xbit3.xslice.xcol_xc15_qb)=0
 
-* The other 15 cells of column 15 hold a 0. Left free, the operating point puts
-* every cell at its balance point (Q = QB = 0.49 V at tt), and with the drawn slice
-* those of column 15 push both bitlines up as they settle during the read: the split
-* came out 19 % larger at tt (322 mV against 272 mV). The other 240 cells stay free;
-* setting them all as well gives 1 to 2 % less split, but each .ic costs ngspice a
-* scan of its matrix row at every iteration, and 255 of them made a sample three
-* times slower.
+* The other 15 cells of column 15 hold a 0. Left free at their balance point, they
+* push both bitlines up as they settle and the split read 19 % high at tt. The other
+* 240 cells stay free: setting them too changes the split by 1 to 2 % and makes a
+* sample three times slower.
 .ic v(xdut.xbit3.xslice.xcol.xc0.q)=0 v(xdut.xbit3.xslice.xcol_xc0_q)=0
 .ic v(xdut.xbit3.xslice.xcol.xc1.q)=0 v(xdut.xbit3.xslice.xcol_xc1_q)=0
 .ic v(xdut.xbit3.xslice.xcol.xc2.q)=0 v(xdut.xbit3.xslice.xcol_xc2_q)=0

@@ -1,20 +1,10 @@
-"""Sense bench: data-line split at SAE on the whole macro, and the amplifier's offset.
+"""Sense bench: the split at SAE from a read of the whole macro, the amplifier's
+offset from lou_sa alone, and their ratio.
 
-Run as ``python3 -m measure.sense`` from the project root: it is the command of the
-sense bench. In $SIGNOFF_DIR it runs two plain ngspice decks, each of which includes
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-
-- benches/sense_read.sp, a short read of column 15 on the whole macro, prints
-  split_mv and bl_split_mv;
-- benches/sense_offset.sp, a DC sweep of lou_sa alone with its data-line load,
-  prints offset_mv.
-
-It prints those figures and offset_per_split = offset_mv / split_mv. A figure that
-its deck did not print exactly once as a finite number, or that comes from a deck
-whose ngspice failed, is not printed (nor the ratio that needs it), and the exit
-status is then 1. Each deck's ngspice output is kept in $SIGNOFF_DIR as
-sense_read.log and sense_offset.log, and its "Total analysis time" line is repeated
-on the standard output, where measure/runtimes.py adds them up.
+It runs benches/sense_read.sp and benches/sense_offset.sp in $SIGNOFF_DIR. A figure
+that its deck did not print exactly once as a finite number, or that comes from a
+failed ngspice run, is not printed, nor the ratio that needs it, and the exit status
+is then 1. Each deck's "Total analysis time" is repeated for measure/runtimes.py.
 """
 
 import argparse
