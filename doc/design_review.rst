@@ -157,6 +157,17 @@ figures quoted are from the runs named in the README's results table.
        split is noted beside each capacitor.
      - Comments in ``lou_bit`` and ``louram``; extracted loads of the slice
        against the removed estimates in the drawn-slice note.
+   * - R18
+     - The CI budget used targets, not measured times: 17,000 to 19,000
+       core-seconds before the layout, model and flow, 36 to 40 minutes on 8 cores.
+     - serious
+     - The sense read stops at SAE and the offset is swept on ``lou_sa`` alone
+       (28 s to 16.9 s a sample), the full-macro decks use ``trtol=20`` and a 70 ps
+       largest step (22 to 31 % fewer Newton iterations for a checkerboard), the
+       layout is built before ``signoff run`` and the macro's configuration runs
+       first, so the checkerboards start the run. The aim stays missed.
+     - ``.ci/run`` on a clean clone: ``make test`` 2,212 s against 1,800 s, with each
+       bench's time (README, simulation-time note).
    * - D1
      - The checkerboard depends only on A2 xor A0, so a decoder that ignores A5 (or
        A1, A3, A4), or D bits swapped between groups, still reads back 256 bits.

@@ -9,7 +9,11 @@ mirrored so that facing wells share one ring: a column of 16 cells has 8 n-wells
 9 p-regions, 17 rings instead of 32.
 
 Every block is a hand-written SPICE subcircuit of sg13_lv devices in `cells/`, with
-its well ties modelled through the kit's `ntap1` and `ptap1`.
+its well ties modelled through the kit's `ntap1` and `ptap1`. One column slice (the
+16 cells of column 3 in a bit group with their precharge, mux leg, write driver and
+sense amplifier) and the cell are drawn by `layout/lou_slice.py` from the kit's
+PCells, and the extracted slice stands in column 3 of all four bit groups, so column
+15, the far end of every wordline, is drawn.
 
 ```
              CLK  CEN WEN  A[5:0]  D[3:0]
@@ -43,55 +47,132 @@ its well ties modelled through the kit's `ntap1` and `ptap1`.
 | Q[3:0] | output | read data, held through writes and idle cycles |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
+## Layout
+
+![The drawn slice: the 16 tiles on top, then the precharge and mux leg, the write driver and the sense amplifier](doc/images/lou_slice.png)
+![Four mirrored tiles: n-wells inside n+ rings, p-regions inside p+ rings](doc/images/lou_tiles.png)
+
+`make layout` draws the tile and the slice and prints their areas; `make pictures`
+renders the two images above from the GDS. The tile is 4.60 x 4.33 um, 1.88 times the
+3.22 x 3.29 um that the same tile would take without its strips, and the column of
+16 tiles is 1.90 times its unringed area. Design Techniques for the Prevention of
+Radiation-Induced Latch-Up in Bulk CMOS Processes (chapter IV, section D) reports
+2.05 times for its guarded cell and 1.69 times for its whole SRAM. The slice is
+37.94 x 102.79 um with 145.9 um2 of ring strips. The drawn-slice note has the method,
+the extracted loads and the failures met on the way.
+
+`signoff/lou_slice.toml` checks the slice, its three periphery blocks and the output
+latch (DRC, LVS, extraction), runs a write and read of row 15 through the slice's own
+amplifier at tt, ss and ff, and measures LU.b, the wide-metal spacings and the rings
+with `measure/layout_rules.py`. `signoff/lou_cell.toml` checks the lone cell, whose NW
+and PW stay ports of their own, and its read SNM.
+
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 92fc6f7
-(2026-12-23, empty HOME), which ran `signoff run signoff/louram.toml` and ended with
-SIGNOFF OPEN: what failed is only what `signoff/pending` lists as not built yet. The
-table is signoff's `spec/table.md` of that run with the row names added.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit ce96e7a
+(2026-12-24, empty HOME), which ran `signoff run` on `signoff/louram.toml` (SIGNOFF
+OPEN: what failed is only what `signoff/pending` lists as not built yet),
+`signoff/lou_slice.toml` and `signoff/lou_cell.toml` (both SIGNOFF PASS). The table is
+that run's `spec/table.md` for `louram` with the row names added and the netlist named.
 
-All figures are of the schematic. No block is drawn or extracted yet, so the rows that
-name an extracted column or cell ran on the schematic netlist, and there is no model
-yet. "All corners" is the least and greatest figure over the corners (and
-temperatures) the row names; a row with samples gives mean minus or plus 3 sigma of
-30 samples at each corner. The single-thread times of each bench are in the
-simulation-time note; the plan's 12-minute budget for one checkerboard is missed
-(about 26 minutes in that run).
+In the full-macro rows column 3 of every bit group is the extracted slice (Magic,
+capacitance only), and the rest of the macro is schematic under its estimated wire
+loads. The cell rows simulate the extracted cell. We read the decks of that run:
+`checker`, `access` and `sense` hold `lou_slice, extracted by Magic` and `lou_col`
+with schematic cells, and `snm` and `write` hold `lou_cell, extracted by Magic`. There
+is no model yet. "All corners" is the least and greatest figure over the corners (and
+temperatures) the row names; a row with samples gives mean minus or plus 3 sigma of 30
+samples at each corner.
 
-| Row | Limit | Worst figure | Where | All corners | Status |
-|---|---|---|---|---|---|
-| `function_tt`: Checkerboard written to all 64 words and read back: bits read correctly, typical corner (transistors) | at least 256 bits | 256 bits | tt | 256 to 256 | met on the schematic |
-| `function`: Checkerboard written to all 64 words and read back: bits read correctly, every corner (transistors, extracted critical column) | at least 256 bits | 256 bits | tt | 256 to 256 | met on the schematic |
-| `access_slow`: Read access time, clock edge to valid output, slow corner, 1.08 V, -40 and 125 C (extracted column) | at most 4 ns | 2.2795 ns | ss temp=125 | 1.9787 to 2.2795 | met on the schematic |
-| `read_snm`: Read static noise margin, mean minus 3 sigma over mismatch, at every corner so at the worst (extracted cell) | at least 80 mV | 132.74 mV | ff, 3sigma of 30 samples | 132.74 to 297.09 | met on the schematic |
-| `write_margin`: Write margin, mean minus 3 sigma over mismatch, at every corner so at the worst (transistors) | at least 150 mV | 247.82 mV | ss, 3sigma of 30 samples | 247.82 to 676.18 | met on the schematic |
-| `sense_split`: Sense amplifier offset over the bitline split at sense enable, mean plus and minus 3 sigma: the split is at least twice the 3-sigma offset, untrimmed, every corner (transistors) | at least -0.5, at most 0.5 | 0.2442 | ss, 3sigma of 30 samples | -0.16921 to 0.2442 | met on the schematic |
-| `supply_current`: Supply current at 100 MHz, alternating write and read, typical, 1.2 V, 27 C (transistors) | at most 250 uA | 219.46 uA | tt | 219.46 to 219.46 | met on the schematic |
-| `standby_leakage`: Standby leakage of the whole macro, wordlines low and precharge on, fast corner, 1.32 V, 125 C (transistors) | at most 20 uA | 4.3127 uA | ff | 4.3127 to 4.3127 | met on the schematic |
-| `retention`: Data retention voltage, mean plus 3 sigma over mismatch, every corner (transistors) | at most 700 mV | 191.33 mV | fs, 3sigma of 30 samples | 51.697 to 191.33 | met on the schematic (stretch) |
-| `access_slow_3ns`: Read access time at most 3 ns, slow corner, 1.08 V, -40 and 125 C (extracted column) | at most 3 ns | 2.2795 ns | ss temp=125 | 1.9787 to 2.2795 | met on the schematic (stretch) |
-| `model_access`: Model access time against the transistors' at the same corner, magnitude of the difference, typical | at most 10 % | none | - | - | not measured |
-| `bist_bench`: Self-checking bench of the self-test on the model: cases whose pass or fail verdict is wrong | at most 0 cases | none | - | - | not measured |
-| `bist_reset`: Reset test in Icarus: outputs unknown after reset | at most 0 outputs | none | - | - | not measured |
-| `bist_route`: Self-test through the kit's OpenROAD flow: routing and antenna violations | at most 0 violations | none | - | - | not measured |
-| `bist_setup`: Self-test setup slack, worst of slow and fast corners, 5% derate | at least 0 ns | none | - | - | not measured |
-| `bist_hold`: Self-test hold slack, worst of slow and fast corners, 5% derate | at least 0 ns | none | - | - | not measured |
-| `sequence_bits`: Reads after a write to the same word, another column and the next row, across rows and after an idle cycle: bits read correctly (transistors) | at least 40 bits | 40 bits | tt | 40 to 40 | met on the schematic |
-| `sequence_hold`: Q bits that move during a write or an idle cycle (transistors) | at most 0 bits | 0 bits | tt | 0 to 0 | met on the schematic |
-| `sequence_glitch`: Largest voltage on a wordline that is not selected, inputs changing at the hold limit (transistors) | at least -100, at most 100 mV | 14.059 mV | ff | 7.3257 to 14.059 | met on the schematic |
-| `decode_bits`: Distinct words in all 16 rows and every column, read back: bits read correctly (transistors) | at least 64 bits | 64 bits | tt | 64 to 64 | met on the schematic |
-| `decode_select`: Cycles in which the addressed wordline or column select stays low, or another one rises (transistors) | at most 0 cycles | 0 cycles | tt | 0 to 0 | met on the schematic |
+| Row | Limit | Worst figure | Where | All corners | Netlist | Status |
+|---|---|---|---|---|---|---|
+| `function_tt`: checkerboard, typical corner | at least 256 bits | 256 bits | tt | 256 | extracted slice | met |
+| `function`: checkerboard, every corner | at least 256 bits | 256 bits | every corner | 256 | extracted slice | met |
+| `access_slow`: read access, ss, 1.08 V, -40 and 125 C | at most 4 ns | 3.3305 ns | ss, 125 C | 2.5278 to 3.3305 | extracted slice | met |
+| `read_snm`: read SNM, mean minus 3 sigma | at least 80 mV | 137.70 mV | ff | 137.70 to 298.57 | extracted cell | met |
+| `write_margin`: write margin, mean minus 3 sigma | at least 150 mV | 255.04 mV | ss | 255.04 to 674.52 | extracted cell | met |
+| `sense_split`: offset over split at SAE, mean plus and minus 3 sigma | within 0.5 | 0.38192 | ss | -0.25261 to 0.38192 | extracted slice | met |
+| `supply_current`: 100 MHz, alternating write and read, tt | at most 250 uA | 229.72 uA | tt | 229.72 | extracted slice | met |
+| `standby_leakage`: ff, 1.32 V, 125 C | at most 20 uA | 4.2364 uA | ff | 4.2364 | extracted slice | met |
+| `retention`: data retention voltage, mean plus 3 sigma | at most 700 mV | 191.54 mV | fs | 51.041 to 191.54 | extracted cell | met (stretch) |
+| `access_slow_3ns`: read access at most 3 ns, ss | at most 3 ns | 3.3305 ns | ss, 125 C | 2.5278 to 3.3305 | extracted slice | missed (stretch) |
+| `model_access` | at most 10 % | none | - | - | - | not built |
+| `bist_bench` | at most 0 cases | none | - | - | - | not built |
+| `bist_reset` | at most 0 outputs | none | - | - | - | not built |
+| `bist_route` | at most 0 violations | none | - | - | - | not built |
+| `bist_setup` | at least 0 ns | none | - | - | - | not built |
+| `bist_hold` | at least 0 ns | none | - | - | - | not built |
+| `sequence_bits` | at least 40 bits | 40 bits | every corner | 40 | extracted slice | met |
+| `sequence_hold` | at most 0 bits | 0 bits | every corner | 0 | extracted slice | met |
+| `sequence_glitch`: largest unselected wordline | within 100 mV | 17.738 mV | ff | 11.751 to 17.738 | extracted slice | met |
+| `decode_bits` | at least 64 bits | 64 bits | tt, ss | 64 | extracted slice | met |
+| `decode_select` | at most 0 cycles | 0 cycles | tt, ss | 0 | extracted slice | met |
+
+signoff labels the full-macro rows "met on the schematic" because the blocks outside
+the slice have no layout. The stretch row `access_slow_3ns` was met on the schematic
+(2.28 ns) and is missed with the slice's extracted loads; it stands in
+`signoff/pending` with its figure and the three attempts of the drawn-slice note.
+
+The slice's own rows in the same run (`signoff/lou_slice.toml`, extracted slice):
+
+| Row | Limit | Figure |
+|---|---|---|
+| `slice_bits`: row 15 written 1 and 0 and read back, tt, ss, ff | at least 2 bits | 2 bits at every corner |
+| `slice_split`: least split at SAE, 1.2 ns after the wordline | at least 120 mV | 384.6 mV (ss) to 1054.2 mV |
+| `rule_lub`: farthest N+ from a substrate tie | at most 20 um | 1.15 um |
+| `rule_wide_metal`: wide-metal spacing violations | at most 0 | 0 |
+| `open_rings`: wells and p-regions without a closed ring | at most 0 | 0 |
+| `ring_wells`, `ring_regions` | exactly 11 and 12 | 11 and 12 |
+
+In `signoff/lou_cell.toml` the lone extracted cell's read SNM without mismatch
+(`cell_read_snm`, at least 80 mV) was 167.9 mV at ff and 283.2 mV at best.
+
+The planted faults were caught in that run: the pass gates drawn at the pull-downs'
+width (`tests/faults/pass_gate_width.patch`, rebuilt with `make layout`) failed
+`read_snm`, and a block ring's bottom strip cut 0.5 um short
+(`tests/faults/open_ring.patch`) failed `open_rings` while DRC and LVS stayed clean.
+
+Outside CI we ran the blocks' shortest benches at eight corner crossings (crossings
+note, every row met but the stretch access row), `read_snm` at ff and `write_margin`
+at ss with 300 samples (131.7 mV and 246.5 mV, cell-sizing note), and compared the
+sense bench's split with the checkerboard's at tt and sf (within 3.0 % on the drawn
+slice, sense-amplifier note).
+
+## CI time
+
+`make test` took 2,212 s in that run, against the 30-minute aim. The per-bench
+analysis times it printed, single-threaded with eight runs on the machine:
+
+| Runs | Plan, measured before | This run | Core-seconds |
+|---|---|---|---|
+| checker at 5 corners | 21 to 26 min each | 1,418 to 1,485 s each | 7,257 |
+| sense, 150 samples | 28 s on average | 16.9 s on average, 103 s at most | 2,533 |
+| snm, write, retention, 453 runs | about 1 s | 0.1 to 2.0 s | 290 |
+| decode (tt, ss), sequence (5), access (2), power, standby | 778, 303, 70, 130, 100 s | 635, 219, 93, 130, 50 s at most | 2,661 |
+| slice bench at 3 corners, layout build, DRC, LVS, rules | | 23 s of simulation, about 1 min in all | |
+| planted faults | | 13 s and 7 s | |
+| model, self-test, flow | | not built | |
+
+The checkerboards start first and end after 24 minutes, and the decode runs, which
+start once cores free up, end about 11 minutes later. The simulation-time note
+records the step-control trials (22 to 31 % fewer Newton iterations for a
+checkerboard) and the sense bench's cut. The 30-minute aim is missed by about
+7 minutes.
 
 ## Running it
 
-We need the machine's `signoff` command, ngspice, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3 with pytest. `signoff` is the sign-off: only a run
+We need the machine's `signoff` command, ngspice, KLayout, the IHP SG13G2 kit under
+`$PDK_ROOT`, and Python 3 with pytest and the klayout module. `signoff` is the sign-off: only a run
 whose last line is `SIGNOFF PASS` is signed off.
 
 - `make` runs the checkerboard on the whole macro at the typical corner through
   `signoff sim` and prints the bits read and the access time.
-- `make test` runs the project's own tests, then `signoff run` on every configuration
-  in `signoff/`, and prints `signoff/pending`, the list of what is not met or not built
-  yet.
+- `make test` runs the project's own tests, draws the layout, then runs `signoff run`
+  on every configuration in `signoff/`, the macro's first, and prints
+  `signoff/pending`, the list of what is not met or not built yet.
+- `make layout` writes the GDS of the slice, its blocks, the output latch and the cell
+  into `build/gds`; `make pictures` renders `doc/images/` from it.
+- `make crossings` runs the blocks' shortest benches at the corner crossings, outside
+  CI (crossings note).
 
 `make stim` regenerates the bench stimuli in `benches/stim/` from `measure/stimulus.py`.

@@ -245,3 +245,24 @@ copies of the two decks):
 | sequence | new | 286.5 | bits_ok 40, hold_errors 0, wordline_glitch_mv 11.75 |
 
 The ff, sf and fs corners were not run with the new setting here.
+
+## In CI with the drawn slice
+
+`.ci/run` on a clean clone of commit ce96e7a, with the setting above and the
+extracted slice, printed these analysis times, each run on one thread beside seven
+others:
+
+| Bench | Runs | Total | Longest |
+|---|---|---|---|
+| checker | 5 | 7,257 s | 1,485 s (ss) |
+| sense | 150 | 2,533 s | 103 s |
+| decode | 2 | 1,243 s | 635 s |
+| sequence | 5 | 1,057 s | 219 s |
+| access | 2 | 181 s | 93 s |
+| power | 1 | 130 s | 130 s |
+| standby | 1 | 50 s | 50 s |
+| snm, write, retention | 453 | 290 s | 2.0 s |
+| slice (`signoff/lou_slice.toml`) | 3 | 23 s | 8 s |
+
+`make test` took 2,212 s. The checkerboards started first and ended after about
+24 minutes; the two decode runs started as cores came free and ended 11 minutes later.
