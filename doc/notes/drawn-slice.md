@@ -93,3 +93,18 @@ The stretch row asks for 3 ns at ss. The three attempts above (track order and
 buses, amplifier columns, pre-bias tail) give 3.32 ns at 125 C and 2.51 ns at -40 C
 (`signoff sim signoff/louram.toml access --corner ss`), so the row stays in
 `signoff/pending` with that figure. The binding 4 ns row is met.
+
+## The kit's deck and our rule measurement
+
+Two cases on test GDS files showed where the kit's KLayout deck (`run_drc.py`, the
+deck that signoff's DRC runs) is looser than its rules, and `measure/layout_rules.py`
+is not:
+
+- Two Metal1 lines, both 0.5 um wide and 3 um long, 0.21 um apart: no M1.e
+  violation, where a 0.5 um line beside a 0.2 um line at the same space gave one.
+- An N+ strip whose far end lies 26 um from its only substrate tie: no LU.b
+  violation. Our measurement gives 26 um.
+
+The slice has no line wide enough for M1.e and its N+ lies within 1.15 um of a tie,
+so neither case touches it. Both stand in `signoff/pending` as tool rows, with our
+rows as the check in their place.
