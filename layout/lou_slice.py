@@ -2,7 +2,7 @@ import os
 
 import pya
 
-OUT = os.environ.get("LAYOUT_OUT", "build/gds")
+OUT = "build/gds"
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0), "psd": (14, 0),
@@ -63,7 +63,8 @@ def poly_contact(cell, x, y):
     box(cell, "m1", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-PADS = {"tight": (0.145, 0.105), "square": (0.16, 0.145), "land": (0.24, 0.15), "long": (0.345, 0.105)}
+PADS = {"tight": (0.145, 0.105), "square": (0.16, 0.145), "land": (0.24, 0.15),
+        "long": (0.345, 0.105)}
 
 
 def via(cell, cut, x, y, along_x=True, below="tight", above="tight"):
@@ -85,12 +86,12 @@ def via(cell, cut, x, y, along_x=True, below="tight", above="tight"):
             box(cell, metal, x - short, y - long, x + short, y + long)
 
 
-def stack(cell, x, y, top, along_x=True, pad="land", first="tight"):
-    """Vias from Metal1 up to `top`, with pads of area on the metals in between."""
+def stack(cell, x, y, top, along_x=True, first="tight"):
+    """Vias from Metal1 up to `top`, with land pads on the metals in between."""
     cuts = ("via1", "via2", "via3")[:{"m2": 1, "m3": 2, "m4": 3}[top]]
     for index, cut in enumerate(cuts):
         below = first if index == 0 else None
-        above = "tight" if index == len(cuts) - 1 else pad
+        above = "tight" if index == len(cuts) - 1 else "land"
         via(cell, cut, x, y, along_x, below, above)
 
 
