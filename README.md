@@ -74,6 +74,9 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit ce96
 OPEN: what failed is only what `signoff/pending` lists as not built yet),
 `signoff/lou_slice.toml` and `signoff/lou_cell.toml` (both SIGNOFF PASS). The table is
 that run's `spec/table.md` for `louram` with the row names added and the netlist named.
+The commits after ce96e7a change documents, the project's own rows of the pending list
+and the layout script's form (its GDS compared equal with KLayout's layout diff);
+pytest was run on them, `.ci/run` was not.
 
 In the full-macro rows column 3 of every bit group is the extracted slice (Magic,
 capacitance only), and the rest of the macro is schematic under its estimated wire
