@@ -13,7 +13,7 @@ XIN1 DIO DL TAIL PW sg13_lv_nmos w=2.00u l=0.50u
 * The weak tail runs from the end of precharge, so DIO and OUTB already sit near the
 * mirror's operating point when SAE arrives. Slewing them there on the SAE tail
 * alone took 1.4 ns at ss. It also runs through every write, so it is kept to a
-* third of the SAE tail's current: 0.30/1.0 drew 55 uA a amplifier at tt.
+* third of the SAE tail's current: 0.30/1.0 drew 55 uA an amplifier at tt.
 XTB TAIL PCHB VSS PW sg13_lv_nmos w=0.30u l=3.00u
 XTL TAIL SAE VSS PW sg13_lv_nmos w=0.50u l=1.00u
 

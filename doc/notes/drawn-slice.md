@@ -79,9 +79,9 @@ the 30 um of the estimate.
   from 1.23 ns to 1.08 ns in the slice bench. Columns of 1.04 um gained nothing more.
 - The supply current at tt rose from 219.5 uA to 255 to 259 uA, over the 250 uA limit
   (`signoff sim signoff/louram.toml power --corner tt`). A DC run of `lou_sa` alone
-  showed 55 uA a amplifier with PCHB high and SAE low, in every access phase, writes
+  showed 55 uA an amplifier with PCHB high and SAE low, in every access phase, writes
   too, from the 0.30/1.0 pre-bias tail and the second stage it biases. Fix: the
-  pre-bias tail is 0.30/3.0, 22.5 uA a amplifier. The supply current fell to 229.7 uA,
+  pre-bias tail is 0.30/3.0, 22.5 uA an amplifier. The supply current fell to 229.7 uA,
   and access at ss, 125 C rose to 3.32 ns.
 - Closing the wordline once QLE rises (a copy of `lou_ctrl` under a scratch
   configuration) left the supply current at 261.5 uA. At tt the bitlines are fully
