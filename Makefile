@@ -2,7 +2,7 @@ CONFIG := signoff/louram.toml
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all checker test unit stim layout pictures crossings signoff pending
+.PHONY: all checker test unit stim layout pictures crossings shmoo setup-hold curves model-table signoff pending
 
 all: checker
 
@@ -27,6 +27,32 @@ CROSSINGS := ff_lv,ss_bcs,ff_wcs,ff_cold,sf_hv,fs_hv,tt_lv,tt_hv
 crossings: layout
 	signoff sim crossings/louram_crossings.toml snm write retention sense access sequence standby \
 	  --corner $(CROSSINGS) -j 6 --out build/crossings
+
+# DATASHEET CURVES
+# Outside CI, on three cores. matplotlib is installed for the plots alone, into a
+# virtual environment under build.
+PLOT_PYTHON := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	$(PYTHON) -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
+shmoo: layout $(PLOT_PYTHON)
+	$(PLOT_PYTHON) -m measure.shmoo --jobs 3 --command "make shmoo"
+
+setup-hold: layout
+	$(PYTHON) -m measure.setup_hold --jobs 3 --command "make setup-hold"
+
+curves: layout $(PLOT_PYTHON)
+	$(PLOT_PYTHON) -m measure.curves --jobs 3 --command "make curves"
+
+# The model bench at every corner, outside CI, and the parameter table of the datasheet.
+# Row model_typical_access holds at tt alone, so sim reports a miss at the other
+# corners and its status is ignored; the table refuses a corner with a figure missing.
+MODEL_CORNERS := tt,ss,ff,sf,fs
+model-table: layout
+	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out build/model
+	$(PYTHON) -m measure.model_table build/model doc/data/model_parameters.md --command "make model-table"
 
 unit:
 	$(PYTHON) -m pytest -q tests
