@@ -157,6 +157,29 @@ figures quoted are from the runs named in the README's results table.
        split is noted beside each capacitor.
      - Comments in ``lou_bit`` and ``louram``; extracted loads of the slice
        against the removed estimates in the drawn-slice note.
+   * - R16
+     - The self-test's bench runs once without corners, so a default access time,
+       leakage or retention voltage typed into the model would pass as if a
+       simulation had made it.
+     - minor
+     - The model's five parameters have no defaults. The self-test's bench gives the
+       model the specification's 4.0 ns access and the interface's setup and hold
+       explicitly and prints them at its start.
+     - ``tests/test_model.py`` compiles the model with each parameter left out in
+       turn and expects the compile to stop; the log of bench ``bist``.
+   * - R17
+     - An access time summed from the wordline rise and the data-line split moves
+       with the cell current while the macro's does not, and leaves out the wait for
+       QLE.
+     - minor
+     - The model's access is CLK to SAE, then the later of SAE to SO and SAE to QLE,
+       then the output latch to Q, from ``benches/model_chain.sp`` with the real
+       loads on SAE, QLE and Q. The split of a real column read enters only as the
+       amplifier's input. A wordline driver drawn ten times too narrow cut the split
+       from 271 to 16 mV at tt and moved this access by only 3 % (model note).
+     - Row ``model_access`` at tt with the stage times printed by bench ``model``;
+       row ``model_typical_access`` and the planted fault
+       ``tests/faults/sense_delay_length.patch``.
    * - R18
      - The CI budget used targets, not measured times: 17,000 to 19,000
        core-seconds before the layout, model and flow, 36 to 40 minutes on 8 cores.
