@@ -2,7 +2,7 @@ CONFIG := signoff/louram.toml
 PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all checker test unit stim layout pictures crossings shmoo setup-hold curves model-table signoff pending
+.PHONY: all checker test unit stim layout pictures crossings shmoo setup-hold curves model-table flow signoff pending
 
 all: checker
 
@@ -53,6 +53,10 @@ MODEL_CORNERS := tt,ss,ff,sf,fs
 model-table: layout
 	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out build/model
 	$(PYTHON) -m measure.model_table build/model doc/data/model_parameters.md --command "make model-table"
+
+# The self-test through the kit's OpenROAD flow, on three cores, into build/flow
+flow:
+	$(PYTHON) -m measure.flow --dir build/flow
 
 unit:
 	$(PYTHON) -m pytest -q tests
