@@ -266,3 +266,15 @@ others:
 
 `make test` took 2,212 s. The checkerboards started first and ended after about
 24 minutes; the two decode runs started as cores came free and ended 11 minutes later.
+
+## Model, self-test and flow
+
+These were timed alone while other work shared the machine, before they joined CI:
+
+| Bench | Runs | Time |
+|---|---|---|
+| model (chain, leakage, retention, Icarus, macro read and standby) | 1 at tt | 72 to 77 s |
+| bist (bench and reset test in Icarus) | 1 | about 2 s |
+| flow (OpenROAD-flow-scripts, `NUM_CORES=3`) | 1 | 65 to 85 s of wall time |
+
+The flow stays far inside its 10-minute allowance. `make model-table` runs the model bench at all five corners on three cores in about 3 minutes.
