@@ -1,0 +1,152 @@
+# LOURAM datasheet
+
+LOURAM is a 256-bit single-port synchronous SRAM macro on IHP SG13G2, organised as 64 words of 4 bits in 16 rows by 16 columns with a 4:1 column mux. It runs from 1.08 to 1.32 V over -40 to 125 C at 100 MHz, and is built for a low-orbit satellite. Every n-well and p-region sits inside a guard ring of its own majority carrier (an n+ ring to VDD round each n-well, a p+ ring to VSS round each p-region) against single-event latch-up, and alternate rows are mirrored so that facing wells share one ring.
+
+Each figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. "CI run" means `.ci/run` on a clean clone of the commit named in the README, which runs `signoff run` on every configuration. In the full-macro figures column 3 of every bit group is the extracted slice (Magic, capacitance only) and the rest of the macro is schematic under its estimated wire loads. The corners are those of the specification:
+
+| Corner | Process | Supply (V) | Temperature (C) |
+|---|---|---|---|
+| tt | typical | 1.20 | 27 |
+| ss | slow | 1.08 | -40 (access also at 125) |
+| ff | fast | 1.32 | 125 |
+| sf | slow NMOS, fast PMOS | 1.08 | -40 |
+| fs | fast NMOS, slow PMOS | 1.08 | 125 |
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | rising edge starts an access; the high phase accesses, the low phase precharges |
+| CEN | input | chip enable, active low, sampled at the rising edge |
+| WEN | input | write enable, active low, sampled at the rising edge |
+| A[5:0] | input | word address; A[5:2] selects the row, A[1:0] the column of each bit group |
+| D[3:0] | input | write data |
+| Q[3:0] | output | read data, held through writes and idle cycles |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+Bit b of a word lies in columns 4b to 4b+3, so two adjacent cells of a row always belong to different words. The subcircuit is `louram CLK CEN WEN A0 .. A5 D0 .. D3 Q0 .. Q3 VDD VSS` and the timed model is `model/louram.sv`.
+
+## Timing
+
+```
+               tS  tH
+               |<->|<->|
+CLK       _________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾
+CEN WEN   XXXXX| valid |XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX
+A D       XXXXX| valid |XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX
+                   |<-- tACC -->|
+Q         == previous ===========X===== read data ========================
+                   |<-------------------- tCYC -------------------->|
+```
+
+The setup and hold figures come from a bisection to 23 ps on the transistors with every address, data, WEN and CEN input moving together (generated table `doc/data/setup_hold.md`). A negative setup means that an input may still change 16 ps after the clock edge at the pins, because the input latches close one gate after CLK rises. The hold is taken after the rising edge.
+
+A cycle with CEN high does nothing and leaves Q as it was, and a write leaves Q unchanged. The inputs are latched at the rising edge, so they may change at any time outside the setup and hold window. At the falling edge the macro closes the output latch, ends the access and precharges, and only then reopens the input latches.
+
+| Parameter | Symbol | Limit | Figure | Source |
+|---|---|---|---|---|
+| Clock period | tCYC | 10 ns (100 MHz) | every point from 6 to 12 ns passes at 1.0 to 1.4 V, tt | extracted slice, `make shmoo` |
+| Read access, slow corner | tACC | at most 4.0 ns | 3.33 ns at ss, 125 C; 2.53 ns at ss, -40 C | extracted slice, CI run, row `access_slow` |
+| Input setup | tS | 0.5 ns | -0.016 ns at ss and at ff | extracted slice, `make setup-hold` |
+| Input hold | tH | 0.2 ns | 0.125 ns at ss, 0.078 ns at ff | extracted slice, `make setup-hold` |
+
+Access time at every corner, one read of address 63 from the precharged idle state, CLK at 50 % to the last Q at 50 %, Q loaded by a buf_4 input and 20 fF. The model's figure is the sum of the timing chain's stages from block runs, the macro's is the same read on the whole macro (`make model-table`, generated table `doc/data/model_parameters.md`):
+
+| Corner | Model (ns) | Macro (ns) | CLK to SAE (ns) | SAE to SO (ns) | SAE to QLE (ns) | Latch to Q (ns) |
+|---|---|---|---|---|---|---|
+| tt | 2.199 | 2.198 | 0.848 | 1.147 | 0.419 | 0.204 |
+| ss | 2.838 | 2.835 | 1.075 | 1.439 | 0.608 | 0.325 |
+| ff | 1.993 | 1.998 | 0.775 | 1.071 | 0.344 | 0.147 |
+| sf | 2.373 | 2.371 | 0.927 | 1.191 | 0.503 | 0.255 |
+| fs | 3.067 | 3.065 | 1.144 | 1.659 | 0.548 | 0.263 |
+
+The amplifier sets the access at every corner, because SO resolves after QLE has opened the output latch. The checkerboard's worst read in the CI run, over all 64 words, was 2.01 ns at tt, 2.53 ns at ss, 1.90 ns at ff, 2.13 ns at sf and 2.84 ns at fs (extracted slice).
+
+![Access time against temperature and supply](images/access_pvt.png)
+
+The access bench (four alternating reads of opposite words in column 15, the slowest Q, extracted slice) over temperature and supply at tt and ss (`make curves`, generated table `doc/data/curves.md`):
+
+| Corner | Supply | -40 C | 27 C | 125 C |
+|---|---|---|---|---|
+| tt | 1.08 V | 2.104 ns | 2.378 ns | 2.844 ns |
+| tt | 1.20 V | 1.727 ns | 1.992 ns | 2.434 ns |
+| tt | 1.32 V | 1.474 ns | 1.721 ns | 2.138 ns |
+| ss | 1.08 V | 2.528 ns | 2.841 ns | 3.330 ns |
+| ss | 1.20 V | 2.014 ns | 2.309 ns | 2.804 ns |
+| ss | 1.32 V | 1.691 ns | 1.967 ns | 2.431 ns |
+
+The access grows with temperature at every supply, so the hot end of the range is the slow one, and 1.08 V at 125 C on the ss corner gives the worst figure, 3.33 ns. The single read from the idle state that the model bench uses is about 0.2 ns slower at tt than the access bench's reads (2.20 against 1.99 ns), so the model's access is the more pessimistic of the two.
+
+![A read at ss: CLK, wordline, data lines, SAE and Q](images/read_ss.png)
+
+The waveform is the access bench at ss (1.08 V, -40 C, extracted slice, `make curves`), with four reads after two writes. The wordline opens after CLK, one data line falls while the other stays at VDD, and SAE rises once the split has passed 120 mV. Q follows SAE, 2.53 ns after the clock edge in the slowest of the four reads.
+
+## Shmoo
+
+![Pass and fail of the sequence bench over clock period and supply](images/shmoo.png)
+
+The `sequence` bench (reads after writes to the same word, the same row and the next row, and a blocked write in an idle cycle, with every input moving 0.2 ns after each rising edge) passes at every point from 6 to 12 ns and from 1.0 to 1.4 V at tt (`make shmoo`, generated table `doc/data/shmoo.md`, extracted slice). The read access of 2.2 ns fits the 3 ns high phase of a 6 ns clock, so the shmoo's window shows no failing edge. The largest glitch on an unselected wordline was 16.1 mV, at 1.4 V.
+
+## Supply current
+
+| Corner | 100 MHz, alternating write and read (uA) | Standby, CLK stopped (uA) |
+|---|---|---|
+| tt | 229.7 | 0.0232 |
+| ss | 190.7 | 0.0010 |
+| ff | 266.4 | 4.236 |
+| sf | 202.7 | 0.0038 |
+| fs | 188.9 | 1.125 |
+
+The active current is the `power` bench (extracted slice), at tt from the CI run and at the other corners from `signoff sim signoff/louram.toml power --corner tt,ss,ff,sf,fs`. The specification binds 250 uA at typical, and ff (1.32 V, 125 C) draws 266 uA. The standby current is the whole macro's in the model bench (`make model-table`). The CI run's `standby` bench gave 4.24 uA at ff against the specification's 20 uA. The model's standby current, summed from the blocks' currents times their counts, agrees within 3 % at every corner.
+
+## Margins over mismatch
+
+Each figure is the mean minus (or plus) 3 sigma of 30 fixed-seed samples at each corner, from the CI run, on the extracted cell or slice.
+
+| Margin | Limit | Worst | Corner | Netlist |
+|---|---|---|---|---|
+| Read SNM | at least 80 mV | 137.7 mV | ff | extracted cell |
+| Write margin | at least 150 mV | 255.0 mV | ss | extracted cell |
+| Data retention voltage (mean plus 3 sigma) | at most 700 mV | 191.5 mV | fs | extracted cell |
+| Amplifier offset over the split at SAE | within 0.5 | 0.382 | ss | extracted slice |
+
+![Read butterfly at tt and ff](images/butterfly.png)
+
+The butterflies are the snm bench on the extracted cell without mismatch (`make curves`). The read SNM is 252.8 mV at tt and 167.9 mV at ff, where the strong pass gates pull the low node up furthest.
+
+With 300 samples outside CI, the read SNM at ff was 131.7 mV and the write margin at ss 246.5 mV (cell-sizing note).
+
+## Guard rings
+
+The tile (one cell with its share of the rings) is 4.60 x 4.33 um, 1.88 times the 3.22 x 3.29 um the same cell would take without its strips. A column of 16 tiles takes 321.4 um2 against 169.5 um2, 1.90 times. Design Techniques for the Prevention of Radiation-Induced Latch-Up in Bulk CMOS Processes (chapter IV, section D) reports 2.05 times for its guarded cell. The drawn slice is 37.94 x 102.79 um with 145.9 um2 of ring strips (`make layout`). In the slice the farthest N+ lies 1.15 um from a substrate tie, against the 20 um of rule LU.b.
+
+![The drawn slice](images/lou_slice.png)
+
+## Self-test
+
+`rtl/lou_bist.sv` runs March C- (640 cycles), then all-zero, all-one, checkerboard and inverse checkerboard (128 cycles each), 1,156 cycles from start to done. Its bench on the model, given the specification's 4.0 ns access, catches stuck-at, transition and coupling faults, an address short and a stuck D bit (bench `bist`). Through the kit's OpenROAD flow (`make flow`, bench `flow`) it synthesises to 36 flip-flops and 229 cells, routes with no violation, and keeps 5.00 ns of setup slack and 0.154 ns of hold slack at the worse of the slow and fast corners with a 5 % derate. The SDC carries the macro's timing: outputs valid 0.5 ns before the rising edge and held 0.2 ns after it, and Q arriving 4.0 ns after it.
+
+## Status against the specification
+
+The CI run on a clean clone of commit e2d8769 ended SIGNOFF PASS for `signoff/louram.toml`, `signoff/lou_slice.toml` and `signoff/lou_cell.toml`, with the four planted faults caught. The rows of the specification:
+
+| Row | Limit | Figure | Netlist | Status |
+|---|---|---|---|---|
+| `function_tt`, checkerboard at tt | at least 256 bits | 256 bits | extracted slice | met |
+| `function`, checkerboard at every corner | at least 256 bits | 256 bits | extracted slice | met |
+| `access_slow`, ss, 1.08 V, -40 and 125 C | at most 4 ns | 3.33 ns (125 C) | extracted slice | met |
+| `read_snm`, mean minus 3 sigma | at least 80 mV | 137.7 mV (ff) | extracted cell | met |
+| `write_margin`, mean minus 3 sigma | at least 150 mV | 255.0 mV (ss) | extracted cell | met |
+| `sense_split`, offset over split | within 0.5 | 0.382 (ss) | extracted slice | met |
+| `supply_current`, 100 MHz, tt | at most 250 uA | 229.7 uA | extracted slice | met |
+| `standby_leakage`, ff, 1.32 V, 125 C | at most 20 uA | 4.24 uA | extracted slice | met |
+| `retention`, mean plus 3 sigma (stretch) | at most 700 mV | 191.5 mV (fs) | extracted cell | met |
+| `access_slow_3ns` (stretch) | at most 3 ns | 3.33 ns | extracted slice | missed |
+| `model_access`, model against macro, tt | at most 10 % | 0.03 % | model, extracted slice | met |
+| `bist_bench`, wrong verdicts | 0 cases | 0 | model | met |
+| `bist_reset`, unknown outputs | 0 | 0 | RTL | met |
+| `bist_route`, routing and antenna violations | 0 | 0 | routed self-test | met |
+| `bist_setup`, worst of slow and fast | at least 0 ns | 5.00 ns | routed self-test | met |
+| `bist_hold`, worst of slow and fast | at least 0 ns | 0.154 ns | routed self-test | met |
+
+The stretch row `access_slow_3ns` was met with the schematic slice (2.28 ns) and is missed with the slice's extracted loads after three recorded attempts (drawn-slice note). It gates nothing.
