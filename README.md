@@ -67,25 +67,44 @@ amplifier at tt, ss and ff, and measures LU.b, the wide-metal spacings and the r
 with `measure/layout_rules.py`. `signoff/lou_cell.toml` checks the lone cell, whose NW
 and PW stay ports of their own, and its read SNM.
 
+## Model and self-test
+
+`model/louram.sv` is a timed, real-number SystemVerilog model of the macro with a real
+supply input and a real leakage output. Its access time, standby current and
+retention voltage have no defaults. The `model` bench takes them at its corner from
+block runs through signoff's netlist: the access from the timing chain (CLK to SAE,
+then the later of SAE to SO and SAE to QLE, then the output latch to Q, with the real
+loads), the standby current from each block's idle current times its count, and the
+retention voltage from the hold butterfly. It then runs the model in Icarus and
+compares it with the same read and the standby current of the whole macro. The model
+note has the method, and `doc/data/model_parameters.md` the parameters at every
+corner (`make model-table`).
+
+`rtl/lou_bist.sv` is the macro's only logic, a self-test that runs March C-, then
+all-zero, all-one, checkerboard and inverse checkerboard over the 64 words. Its
+bench (`tests/bist/`) runs it on the model given the specification's limits and
+injects eleven memory faults from the bench, its reset test counts unknown outputs
+in Icarus, and `flow/` takes it through the kit's OpenROAD flow at slow and fast
+corners with the macro's port timing. The datasheet (`doc/datasheet.md`) gathers the
+figures.
+
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit ce96e7a
-(2026-12-24, empty HOME), which ran `signoff run` on `signoff/louram.toml` (SIGNOFF
-OPEN: what failed is only what `signoff/pending` lists as not built yet),
-`signoff/lou_slice.toml` and `signoff/lou_cell.toml` (both SIGNOFF PASS). The table is
-that run's `spec/table.md` for `louram` with the row names added and the netlist named.
-The commits after ce96e7a change documents, the project's own rows of the pending list
-and the layout script's form (its GDS compared equal with KLayout's layout diff);
-pytest was run on them, `.ci/run` was not.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit e2d8769
+(2026-12-24, empty HOME), which ran `signoff run` on `signoff/louram.toml`,
+`signoff/lou_slice.toml` and `signoff/lou_cell.toml`. All three ended SIGNOFF PASS.
+The table is that run's `spec/table.md` for `louram` with the row names added and the
+netlist named. The commits after e2d8769 add the datasheet, the outside-CI curve
+scripts with their unit tests and results, and documents; pytest was run on them,
+`.ci/run` was not.
 
 In the full-macro rows column 3 of every bit group is the extracted slice (Magic,
 capacitance only), and the rest of the macro is schematic under its estimated wire
-loads. The cell rows simulate the extracted cell. We read the decks of that run:
-`checker`, `access` and `sense` hold `lou_slice, extracted by Magic` and `lou_col`
-with schematic cells, and `snm` and `write` hold `lou_cell, extracted by Magic`. There
-is no model yet. "All corners" is the least and greatest figure over the corners (and
-temperatures) the row names; a row with samples gives mean minus or plus 3 sigma of 30
-samples at each corner.
+loads. The cell rows simulate the extracted cell. The model rows come from the model
+bench, whose block runs hold the extracted slice, and the self-test rows from the
+RTL, the model and the routed netlist. "All corners" is the least and greatest figure
+over the corners (and temperatures) the row names; a row with samples gives mean
+minus or plus 3 sigma of 30 samples at each corner.
 
 | Row | Limit | Worst figure | Where | All corners | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -99,17 +118,18 @@ samples at each corner.
 | `standby_leakage`: ff, 1.32 V, 125 C | at most 20 uA | 4.2364 uA | ff | 4.2364 | extracted slice | met |
 | `retention`: data retention voltage, mean plus 3 sigma | at most 700 mV | 191.54 mV | fs | 51.041 to 191.54 | extracted cell | met (stretch) |
 | `access_slow_3ns`: read access at most 3 ns, ss | at most 3 ns | 3.3305 ns | ss, 125 C | 2.5278 to 3.3305 | extracted slice | missed (stretch) |
-| `model_access` | at most 10 % | none | - | - | - | not built |
-| `bist_bench` | at most 0 cases | none | - | - | - | not built |
-| `bist_reset` | at most 0 outputs | none | - | - | - | not built |
-| `bist_route` | at most 0 violations | none | - | - | - | not built |
-| `bist_setup` | at least 0 ns | none | - | - | - | not built |
-| `bist_hold` | at least 0 ns | none | - | - | - | not built |
+| `model_access`: model against macro, same read | at most 10 % | 0.032 % | tt | 0.032 | model, extracted slice | met |
+| `bist_bench`: wrong verdicts of the self-test's bench | at most 0 cases | 0 | - | 0 | model | met |
+| `bist_reset`: unknown outputs after reset | at most 0 outputs | 0 | - | 0 | RTL | met |
+| `bist_route`: routing and antenna violations | at most 0 | 0 | - | 0 | routed | met |
+| `bist_setup`: worst of slow and fast, 5 % derate | at least 0 ns | 4.998 ns | slow | 4.998 | routed | met |
+| `bist_hold`: worst of slow and fast, 5 % derate | at least 0 ns | 0.154 ns | fast | 0.154 | routed | met |
 | `sequence_bits` | at least 40 bits | 40 bits | every corner | 40 | extracted slice | met |
 | `sequence_hold` | at most 0 bits | 0 bits | every corner | 0 | extracted slice | met |
 | `sequence_glitch`: largest unselected wordline | within 100 mV | 17.738 mV | ff | 11.751 to 17.738 | extracted slice | met |
 | `decode_bits` | at least 64 bits | 64 bits | tt, ss | 64 | extracted slice | met |
 | `decode_select` | at most 0 cycles | 0 cycles | tt, ss | 0 | extracted slice | met |
+| `model_typical_access` (project row): model access at tt | at most 2.5 ns | 2.199 ns | tt | 2.199 | model, extracted slice | met |
 
 signoff labels the full-macro rows "met on the schematic" because the blocks outside
 the slice have no layout. The stretch row `access_slow_3ns` was met on the schematic
@@ -130,43 +150,51 @@ The slice's own rows in the same run (`signoff/lou_slice.toml`, extracted slice)
 In `signoff/lou_cell.toml` the lone extracted cell's read SNM without mismatch
 (`cell_read_snm`, at least 80 mV) was 167.9 mV at ff and 283.2 mV at best.
 
-The planted faults were caught in that run: the pass gates drawn at the pull-downs'
-width (`tests/faults/pass_gate_width.patch`, rebuilt with `make layout`) failed
-`read_snm`, and a block ring's bottom strip cut 0.5 um short
-(`tests/faults/open_ring.patch`) failed `open_rings` while DRC and LVS stayed clean.
+The four planted faults were caught in that run. The pass gates drawn at the
+pull-downs' width (`tests/faults/pass_gate_width.patch`, rebuilt with `make layout`)
+failed `read_snm`; the sense delay's fourth PMOS drawn 4.00 um long
+(`tests/faults/sense_delay_length.patch`) moved the model's access past
+`model_typical_access`; the self-test's up-counting elements stopping at word 62
+(`tests/faults/bist_last_word.patch`) failed `bist_bench`; and a block ring's bottom
+strip cut 0.5 um short (`tests/faults/open_ring.patch`) failed `open_rings` while DRC
+and LVS stayed clean.
 
 Outside CI we ran the blocks' shortest benches at eight corner crossings (crossings
 note, every row met but the stretch access row), `read_snm` at ff and `write_margin`
 at ss with 300 samples (131.7 mV and 246.5 mV, cell-sizing note), and compared the
 sense bench's split with the checkerboard's at tt and sf (within 3.0 % on the drawn
-slice, sense-amplifier note).
+slice, sense-amplifier note). For the datasheet we ran the model bench at every corner
+(`make model-table`), the shmoo, the setup and hold search and the curves (`make shmoo`,
+`make setup-hold`, `make curves`), and the power bench at every corner.
 
 ## CI time
 
-`make test` took 2,212 s in that run, against the 30-minute aim. The per-bench
-analysis times it printed, single-threaded with eight runs on the machine:
+`make test` took 2,824 s in that run, against the 30-minute aim. For its first 15
+minutes three runs of `make curves` shared the machine. The per-bench analysis times
+it printed, single-threaded with eight runs on the machine:
 
 | Runs | Plan, measured before | This run | Core-seconds |
 |---|---|---|---|
-| checker at 5 corners | 21 to 26 min each | 1,418 to 1,485 s each | 7,257 |
-| sense, 150 samples | 28 s on average | 16.9 s on average, 103 s at most | 2,533 |
-| snm, write, retention, 453 runs | about 1 s | 0.1 to 2.0 s | 290 |
-| decode (tt, ss), sequence (5), access (2), power, standby | 778, 303, 70, 130, 100 s | 635, 219, 93, 130, 50 s at most | 2,661 |
-| slice bench at 3 corners, layout build, DRC, LVS, rules | | 23 s of simulation, about 1 min in all | |
-| planted faults | | 13 s and 7 s | |
-| model, self-test, flow | | not built | |
+| checker at 5 corners | 21 to 26 min each | 1,763 s at most | 8,677 |
+| sense, 150 samples | 28 s on average | 19.5 s on average, 138 s at most | 2,925 |
+| snm, write, retention, 453 runs | about 1 s | 0.2 to 2.4 s | 421 |
+| decode (tt, ss), sequence (5), access (2), power, standby | 778, 303, 70, 130, 100 s | 760, 286, 148, 171, 71 s at most | 3,400 |
+| model at tt | | 76 s | 76 |
+| slice bench at 3 corners, layout build, DRC, LVS, rules | | 24 s of simulation | |
+| self-test bench and reset test, flow, planted faults | | not timed by ngspice; the flow took 65 to 85 s on 3 cores when run alone, the faults check 86 s | |
 
-The checkerboards start first and end after 24 minutes, and the decode runs, which
-start once cores free up, end about 11 minutes later. The simulation-time note
-records the step-control trials (22 to 31 % fewer Newton iterations for a
-checkerboard) and the sense bench's cut. The 30-minute aim is missed by about
-7 minutes.
+The previous clean-clone run (commit ce96e7a, without the model, the self-test and
+the flow) took 2,212 s. The checkerboards start
+first and set the run's length. The simulation-time note records the step-control
+trials and the sense bench's cut. The 30-minute aim stays missed, by about 17
+minutes in this run.
 
 ## Running it
 
-We need the machine's `signoff` command, ngspice, KLayout, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3 with pytest and the klayout module. `signoff` is the sign-off: only a run
-whose last line is `SIGNOFF PASS` is signed off.
+We need the machine's `signoff` command, ngspice, KLayout, Icarus Verilog,
+OpenROAD-flow-scripts with Yosys and OpenROAD, the IHP SG13G2 kit under `$PDK_ROOT`,
+and Python 3 with pytest and the klayout module. `signoff` is the sign-off: only a
+run whose last line is `SIGNOFF PASS` is signed off.
 
 - `make` runs the checkerboard on the whole macro at the typical corner through
   `signoff sim` and prints the bits read and the access time.
@@ -175,7 +203,16 @@ whose last line is `SIGNOFF PASS` is signed off.
   `signoff/pending`, the list of what is not met or not built yet.
 - `make layout` writes the GDS of the slice, its blocks, the output latch and the cell
   into `build/gds`; `make pictures` renders `doc/images/` from it.
-- `make crossings` runs the blocks' shortest benches at the corner crossings, outside
-  CI (crossings note).
+- `make flow` takes the self-test through the OpenROAD flow into `build/flow`.
+
+Outside CI:
+
+- `make crossings` runs the blocks' shortest benches at the corner crossings
+  (crossings note).
+- `make model-table` runs the model bench at every corner and writes
+  `doc/data/model_parameters.md`.
+- `make shmoo`, `make setup-hold` and `make curves` make the datasheet's shmoo, setup
+  and hold search, and plots. The plots need matplotlib, which the targets install
+  from PyPI into a virtual environment under `build/`.
 
 `make stim` regenerates the bench stimuli in `benches/stim/` from `measure/stimulus.py`.
