@@ -150,6 +150,11 @@ The slice's own rows in the same run (`signoff/lou_slice.toml`, extracted slice)
 In `signoff/lou_cell.toml` the lone extracted cell's read SNM without mismatch
 (`cell_read_snm`, at least 80 mV) was 167.9 mV at ff and 283.2 mV at best.
 
+`signoff run signoff/louram.toml --release` was then run on commit 89e7a00 (the
+same circuits, with the datasheet) and ended SIGNOFF PASS, its 20 rows in 2,083 s and
+the three planted faults caught. The release run was not repeated for
+`signoff/lou_slice.toml` and `signoff/lou_cell.toml`.
+
 The four planted faults were caught in that run. The pass gates drawn at the
 pull-downs' width (`tests/faults/pass_gate_width.patch`, rebuilt with `make layout`)
 failed `read_snm`; the sense delay's fourth PMOS drawn 4.00 um long
