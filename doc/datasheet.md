@@ -112,7 +112,7 @@ Each figure is the mean minus (or plus) 3 sigma of 30 fixed-seed samples at each
 
 ![Read butterfly at tt and ff](images/butterfly.png)
 
-The butterflies are the snm bench on the extracted cell without mismatch (`make curves`). The read SNM is 252.8 mV at tt and 167.9 mV at ff, where the strong pass gates pull the low node up furthest.
+The butterflies are the snm bench on the extracted cell without mismatch (`make curves`). The read SNM is 252.8 mV at tt and 167.9 mV at ff.
 
 With 300 samples outside CI, the read SNM at ff was 131.7 mV and the write margin at ss 246.5 mV (cell-sizing note).
 
