@@ -11,14 +11,15 @@ XSLICE BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
 + PCHB CS3 CSB3 DL DLB D WE SAE SO VDD VSS lou_slice
 
 * WIRE LOADS
-* Bitlines of columns 0 to 2: 30 um of Metal2 over 16 cells and two rings, at
-* 0.20 fF/um with coupling. Column 3's bitlines are drawn in the slice.
-CBL0 BL0 VSS 6f
-CBLB0 BLB0 VSS 6f
-CBL1 BL1 VSS 6f
-CBLB1 BLB1 VSS 6f
-CBL2 BL2 VSS 6f
-CBLB2 BLB2 VSS 6f
+* Bitlines of columns 0 to 2: the wire of the drawn column, from the extracted slice
+* (BL 24.3 fF, BLB 25.8 fF, summed over the net's capacitors in signoff extract of
+* lou_slice). Column 3's bitlines are drawn in the slice.
+CBL0 BL0 VSS 24.3f
+CBLB0 BLB0 VSS 25.8f
+CBL1 BL1 VSS 24.3f
+CBLB1 BLB1 VSS 25.8f
+CBL2 BL2 VSS 24.3f
+CBLB2 BLB2 VSS 25.8f
 * Data lines: 10 um across the group to the other three mux legs, 0.20 fF/um. The
 * 20 um down to the amplifier are drawn in the slice.
 CDL DL VSS 2f

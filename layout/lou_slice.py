@@ -34,26 +34,33 @@ def label(cell, name, text, x, y):
     cell.shapes(text_layer[name]).insert(pya.Text(text, pya.Trans(pya.Vector(um(x), um(y)))))
 
 
-def pcell(model, w, l):
-    """The kit's PCell variant and, relative to its origin, its source and drain pad
-    centres, its gate's span in x and its poly's span in y."""
+def pcell(model, w, l, ng=1):
+    """The kit's PCell variant of total width w in ng fingers and, relative to its
+    origin, its source and drain pad centres, its gate's span in x and its poly's span
+    in y. With fingers, `pads` holds every diffusion column's centre from the left
+    (sources and drains alternate, the first a source) and `gates` every finger's span."""
     variant = layout.add_pcell_variant(devices, devices.layout().pcell_declaration(model).id(),
-                                       {"w": f"{w:.2f}u", "l": f"{l:.2f}u"})
-    pads = sorted(shape.dbbox().center().x for shape in
-                  layout.cell(variant).each_shape(layer["cont"]))
+                                       {"w": f"{w:.2f}u", "l": f"{l:.2f}u", "ng": str(ng)})
+    pads = sorted({round(shape.dbbox().center().x, 3) for shape in
+                   layout.cell(variant).each_shape(layer["cont"])})
+    polys = sorted((shape.dbbox() for shape in layout.cell(variant).each_shape(layer["poly"])),
+                   key=lambda poly: poly.left)
     gate = layout.cell(variant).bbox_per_layer(layer["poly"]).to_dtype(layout.dbu)
     return variant, {"s": pads[0], "d": pads[-1], "gate": (gate.left, gate.right),
-                     "poly": (gate.bottom, gate.top)}
+                     "poly": (gate.bottom, gate.top), "pads": pads,
+                     "gates": [(poly.left, poly.right) for poly in polys]}
 
 
-def transistor(cell, model, w, l, x, y):
+def transistor(cell, model, w, l, x, y, ng=1):
     """Places the PCell with its source pad's lower left corner at (x, y) and returns
     its geometry there."""
-    variant, shape = pcell(model, w, l)
+    variant, shape = pcell(model, w, l, ng)
     cell.insert(pya.CellInstArray(variant, pya.Trans(pya.Vector(um(x), um(y)))))
     return {"s": x + shape["s"], "d": x + shape["d"],
             "gate": (x + shape["gate"][0], x + shape["gate"][1]),
-            "poly": (y + shape["poly"][0], y + shape["poly"][1])}
+            "poly": (y + shape["poly"][0], y + shape["poly"][1]),
+            "pads": [x + pad for pad in shape["pads"]],
+            "gates": [(x + left, x + right) for left, right in shape["gates"]]}
 
 
 def poly_contact(cell, x, y):
