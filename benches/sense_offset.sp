@@ -11,7 +11,7 @@ Vdif dif 0 0
 Edl dl cm dif 0 0.5
 Edlb dlb cm dif 0 -0.5
 
-XSA dl dlb vdd vdd so vdd 0 lou_sa
+XSA dl dlb vdd 0 vdd so vdd 0 lou_sa
 
 * data-line load: wire, four mux legs with column 0 selected, write driver off
 Cdl dl 0 6f

@@ -1,5 +1,5 @@
 * lou_sa: data-line precharge and current-mirror sense amplifier
-.subckt lou_sa DL DLB PCHB SAE SO VDD VSS
+.subckt lou_sa DL DLB PCHB WE SAE SO VDD VSS
 
 * data-line precharge and equalise
 XPC0 DL PCHB VDD NW sg13_lv_pmos w=0.60u l=0.13u
@@ -10,11 +10,13 @@ XEQ DL PCHB DLB NW sg13_lv_pmos w=0.40u l=0.13u
 * 2.0/0.5 keeps the pair's own offset near 4 mV sigma
 XIN0 OUTB DLB TAIL PW sg13_lv_nmos w=2.00u l=0.50u
 XIN1 DIO DL TAIL PW sg13_lv_nmos w=2.00u l=0.50u
-* The weak tail runs from the end of precharge, so DIO and OUTB already sit near the
-* mirror's operating point when SAE arrives. Slewing them there on the SAE tail
-* alone took 1.4 ns at ss. It also runs through every write, so it is kept to a
-* third of the SAE tail's current: 0.30/1.0 drew 55 uA an amplifier at tt.
-XTB TAIL PCHB VSS PW sg13_lv_nmos w=0.30u l=3.00u
+* The pre-bias tail runs from the end of precharge, so DIO and OUTB already sit near
+* the mirror's operating point when SAE arrives. XTW stops it once WE rises, so it
+* draws only in reads, and a read ends with an early precharge.
+XTB TAIL PCHB TBW PW sg13_lv_nmos w=0.30u l=1.00u
+XTW TBW WEB VSS PW sg13_lv_nmos w=0.60u l=0.13u
+XWN WEB WE VSS PW sg13_lv_nmos w=0.30u l=0.13u
+XWP WEB WE VDD NW sg13_lv_pmos w=0.60u l=0.13u
 XTL TAIL SAE VSS PW sg13_lv_nmos w=0.50u l=1.00u
 
 * mirror load

@@ -261,7 +261,7 @@ SPREAD = {"lou_sa": 0.80}   # wider columns, against coupling between the mirror
 TRACK = 0.42
 ROW_X = 5.30
 BUS = {"BL": 0.09, "VSS": 0.60, "VDD": 2.20, "BLB": 2.85, "DL": 3.35, "PCHB": 3.85,
-       "DLB": 4.35}
+       "DLB": 4.35, "WE": 4.85}
 PORTS = ["BL", "BLB", "PCHB", "CS", "CSB", "DL", "DLB", "D", "WE", "SAE", "SO", "VDD", "VSS"]
 
 # Fingers left to right; NAME/k is one of k equal fingers, NAME~ has source and drain
@@ -278,9 +278,9 @@ ROWS = {
     "lou_dout": {"n": ["XEN", "XGN", "XFN", "XB0N", "XB1N", "XDN/2", "XDN/2"],
                  "p": ["XEP", "XGP", "XFP", "XB0P", "XB1P", "XDP/2", "XDP/2"]},
     "lou_sa": {"n": ["dummy XIN0/2", "XIN0/2", "XIN1/2", "XIN1/2", "XIN0/2", "dummy XIN0/2",
-                     "XTB", "XTL", "XN1", "XN2", "XSN"],
+                     "XTB", "XTW", "XWN", "XTL", "XN1", "XN2", "XSN"],
                "p": ["XPC0", "XEQ~", "XPC1~", "dummy XMD/2", "XMD/2", "XMO/2", "XMO/2", "XMD/2",
-                     "dummy XMD/2", "XEO", "XP1", "XP2", "XRS", "XSP"]},
+                     "dummy XMD/2", "XEO", "XP1", "XP2", "XRS", "XSP", "XWP"]},
 }
 
 # Tracks from the NMOS row up; None leaves a track free. The two lines of a pair lie
@@ -290,8 +290,8 @@ TRACKS = {
     "lou_pre": ["VSS", "CS", "DL", "BL", None, "BLB", "DLB", "CSB", "PCHB", "VDD"],
     "lou_wdrv": ["VSS", "S0", "S1", "WE", "D", "DB", "DL", None, "DLB", "VDD"],
     "lou_dout": ["VSS", "QLE", "QLEB", "SO", "X", "XF", "Y", "Q", "VDD"],
-    "lou_sa": ["VSS", "TAIL", "DL", None, "DLB", "N1", "DIO", None, "OUTB", "SOB", "SO",
-               "SAE", "PCHB", "VDD"],
+    "lou_sa": ["VSS", "TBW", "TAIL", "DL", None, "DLB", "N1", "DIO", None, "OUTB", "SOB", "SO",
+               "WEB", "WE", "SAE", "PCHB", "VDD"],
 }
 
 
