@@ -12,8 +12,10 @@ XIN0 OUTB DLB TAIL PW sg13_lv_nmos w=2.00u l=0.50u
 XIN1 DIO DL TAIL PW sg13_lv_nmos w=2.00u l=0.50u
 * The pre-bias tail runs from the end of precharge, so DIO and OUTB already sit near
 * the mirror's operating point when SAE arrives. XTW stops it once WE rises, so it
-* draws only in reads, and a read ends with an early precharge.
-XTB TAIL PCHB TBW PW sg13_lv_nmos w=0.30u l=1.00u
+* draws only in reads, and a read ends with an early precharge. 0.60/0.50 sets the
+* pair near its operating point before SAE, which is where the access is lost
+* at ss and 125 C.
+XTB TAIL PCHB TBW PW sg13_lv_nmos w=0.60u l=0.50u
 XTW TBW WEB VSS PW sg13_lv_nmos w=0.60u l=0.13u
 XWN WEB WE VSS PW sg13_lv_nmos w=0.30u l=0.13u
 XWP WEB WE VDD NW sg13_lv_pmos w=0.60u l=0.13u
@@ -30,8 +32,9 @@ XEO DIO SAE OUTB NW sg13_lv_pmos w=0.30u l=0.13u
 * where OUTB equals DIO and the stage adds no built-in offset.
 XP1 N1 DIO VDD NW sg13_lv_pmos w=2.00u l=0.30u
 XP2 SOB OUTB VDD NW sg13_lv_pmos w=2.00u l=0.30u
-XN1 N1 N1 VSS PW sg13_lv_nmos w=0.60u l=0.60u
-XN2 SOB N1 VSS PW sg13_lv_nmos w=0.60u l=0.60u
+* 0.40/0.30 keeps N1's capacitance low, since N1 charging was the slow step of SO
+XN1 N1 N1 VSS PW sg13_lv_nmos w=0.40u l=0.30u
+XN2 SOB N1 VSS PW sg13_lv_nmos w=0.40u l=0.30u
 
 * output and idle level
 * SOB is held at VDD while SAE is low, so SO idles low and never floats

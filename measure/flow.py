@@ -14,7 +14,6 @@ from measure import numbers
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "flow" / "config.mk"
 DEFAULT_FOLDER = ROOT / "build" / "flow"
-FLOW_HOME = "/opt/orfs/flow"
 PLACE = pathlib.Path("ihp-sg13g2") / "lou_bist" / "base"
 FOLDERS = ("logs", "objects", "reports", "results")
 CORNERS = ("slow", "fast")
@@ -170,7 +169,9 @@ def run_flow(work, cores):
         shutil.rmtree(work / folder, ignore_errors=True)
     work.mkdir(parents=True, exist_ok=True)
 
-    flow_home = pathlib.Path(os.environ.get("FLOW_HOME") or FLOW_HOME)
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set: it names OpenROAD-flow-scripts' flow folder")
+    flow_home = pathlib.Path(os.environ["FLOW_HOME"])
     command = ["make", "-C", str(work), "-f", str(flow_home / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"NUM_CORES={cores}"]
     # A make target that calls this must not hand its flags and variables to the flow.

@@ -146,3 +146,14 @@ def test_failed_make_prints_nothing(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "make stopped" in result.stderr
+
+
+def test_unset_flow_home_fails(tmp_path):
+    work = work_tree(tmp_path / "work")
+    environment = {name: value for name, value in os.environ.items() if name != "FLOW_HOME"}
+    result = subprocess.run(
+        [sys.executable, "-m", "measure.flow", "--dir", str(work)],
+        cwd=ROOT, capture_output=True, text=True, timeout=60, env=environment)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "FLOW_HOME is not set" in result.stderr
