@@ -52,7 +52,9 @@ curves: layout $(PLOT_PYTHON)
 MODEL_CORNERS := tt,ss,ff,sf,fs
 model-table: layout
 	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out build/model
-	$(PYTHON) -m measure.model_table build/model doc/data/model_parameters.md --command "make model-table"
+	-signoff sim $(CONFIG) model --corner ss --at temp=125 --out build/model_ss_hot
+	-signoff sim $(CONFIG) model --corner ff --at temp=-40 --out build/model_ff_cold
+	$(PYTHON) -m measure.model_table doc/data/model_parameters.md build/model build/model_ss_hot build/model_ff_cold --command "make model-table"
 
 # The self-test through the kit's OpenROAD flow, on three cores, into build/flow
 flow:

@@ -12,10 +12,12 @@ ACCESS_CORNERS = ["tt", "ss"]
 TEMPERATURES_C = [-40, 27, 125]
 SUPPLIES_V = [1.08, 1.2, 1.32]
 WAVEFORM_CORNER = "ss"
+WAVEFORM_TEMP_C = 125               # the slowest access
 BUTTERFLY_CORNERS = ["tt", "ff"]    # ff had the lowest read SNM of CI's corners
 
-READ_VECTORS = ["v(clk)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.sae)",
+READ_VECTORS = ["v(clk)", "v(xdut.wl0)", "v(xdut.wl15)", "v(xdut.sae)", "v(xdut.qle)",
                 "v(xdut.xbit3.dl)", "v(xdut.xbit3.dlb)", "v(q3)"]
+READ_WINDOW_NS = (-1.0, 5.0)        # around the slowest read's rising edge
 
 
 class CurvesError(Exception):
@@ -33,7 +35,7 @@ def access_point(out, corner, temperature, supply):
 
 def waveform_run(out):
     folder = pathlib.Path(out) / "waveform"
-    found = timing.simulate("waveform", WAVEFORM_CORNER, folder)
+    found = timing.simulate("waveform", WAVEFORM_CORNER, folder, at={"temp": f"{WAVEFORM_TEMP_C:g}"})
     figures = timing.one_point(found)
     point = next(iter(found))
     return figures, folder / "spec" / "waveform" / point
@@ -52,6 +54,42 @@ def butterfly_run(out, corner):
 def read_waveform(folder):
     times, vectors = readback.read_vectors(pathlib.Path(folder) / "read.txt", READ_VECTORS)
     return times, vectors
+
+
+def crossings(times, values, level, rising=None):
+    """Times where values cross level, linearly interpolated; rising picks one direction."""
+    found = []
+    for index in range(1, len(times)):
+        low, high = values[index - 1], values[index]
+        if (low - level) * (high - level) < 0 or (high == level and low != level):
+            if rising is None or rising == (high > low):
+                found.append(times[index - 1] + (level - low) * (times[index] - times[index - 1]) / (high - low))
+    return found
+
+
+def slowest_read(times, vectors, window_ns=5.0):
+    """(edge, SAE rise, split at SAE in V, Q's crossing) of the read whose Q crosses latest after its edge."""
+    vdd = max(vectors["v(clk)"])
+    if vdd <= 0:
+        raise CurvesError("read waveform: CLK never rises")
+    level = vdd / 2
+    q_times = crossings(times, vectors["v(q3)"], level)
+    sae_times = crossings(times, vectors["v(xdut.sae)"], level, rising=True)
+    best = None
+    for edge in crossings(times, vectors["v(clk)"], level, rising=True):
+        after = [time for time in q_times if edge < time <= edge + window_ns * 1e-9]
+        if not after:
+            continue
+        sae = [time for time in sae_times if edge < time < after[-1]]
+        if not sae:
+            raise CurvesError(f"read waveform: Q3 moves at {after[-1] * 1e9:.3f} ns with no SAE before it")
+        if best is None or after[-1] - edge > best[3] - best[0]:
+            index = min(range(len(times)), key=lambda position: abs(times[position] - sae[0]))
+            split = abs(vectors["v(xdut.xbit3.dl)"][index] - vectors["v(xdut.xbit3.dlb)"][index])
+            best = (edge, sae[0], split, after[-1])
+    if best is None:
+        raise CurvesError("read waveform: Q3 never moves within a read")
+    return best
 
 
 def read_butterfly(folder):
@@ -90,7 +128,7 @@ def render(access, waveform, snm, command):
             lines.append(f"| {corner} | {supply:g} V | " + " | ".join(cells) + " |")
     lines += [
         "",
-        f"The read waveform is the bench waveform at the {WAVEFORM_CORNER} corner, the access "
+        f"The read waveform is the bench waveform at the {WAVEFORM_CORNER} corner and {WAVEFORM_TEMP_C:g} C, the access "
         f"bench's cycles with the read path's inner nodes saved; its access time is "
         + (f"{waveform['t_access_ns']:.3f} ns." if isinstance(waveform, dict) and "t_access_ns" in waveform
            else f"not measured ({waveform})."),
@@ -181,14 +219,18 @@ def main(argv=None):
         failures.append(f"waveform: {waveform}")
     else:
         times, vectors = read_waveform(waveform_folder)
+        edge, sae, split, q_time = slowest_read(times, vectors)
         traces = [
             ("CLK", [("CLK", vectors["v(clk)"])]),
             ("WL", [("WL0", vectors["v(xdut.wl0)"]), ("WL15", vectors["v(xdut.wl15)"])]),
             ("DL, DLB", [("DL", vectors["v(xdut.xbit3.dl)"]), ("DLB", vectors["v(xdut.xbit3.dlb)"])]),
-            ("SAE", [("SAE", vectors["v(xdut.sae)"])]),
+            ("SAE, QLE", [("SAE", vectors["v(xdut.sae)"]), ("QLE", vectors["v(xdut.qle)"])]),
             ("Q3", [("Q3", vectors["v(q3)"])]),
         ]
-        plots.waveforms(times, traces, f"Reads of column 15, bit group 3, {WAVEFORM_CORNER}", images / "read_ss.png")
+        marks = [(sae, f"SAE, split {split * 1e3:.0f} mV"), (q_time, f"Q3, access {(q_time - edge) * 1e9:.2f} ns")]
+        window = (edge + READ_WINDOW_NS[0] * 1e-9, edge + READ_WINDOW_NS[1] * 1e-9)
+        plots.waveforms(times, traces, f"Slowest read of column 15, bit group 3, {WAVEFORM_CORNER}, {WAVEFORM_TEMP_C:g} C",
+                        images / "read_ss.png", window=window, marks=marks, origin=edge)
 
     curves = {}
     for corner in BUTTERFLY_CORNERS:

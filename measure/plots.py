@@ -22,7 +22,7 @@ def _save(figure, path):
     plt.close(figure)
 
 
-def shmoo(passed, periods, supplies, path):
+def shmoo(passed, periods, supplies, path, title="Sequence bench, tt, 27 C"):
     figure, axes = plt.subplots(figsize=(WIDTH_IN, HEIGHT_IN))
     for (period, supply), good in passed.items():
         column, row = periods.index(period), supplies.index(supply)
@@ -35,7 +35,7 @@ def shmoo(passed, periods, supplies, path):
     axes.set_yticks(range(len(supplies)), [f"{supply:.1f}" for supply in supplies])
     axes.set_xlabel("Clock period (ns)")
     axes.set_ylabel("Supply (V)")
-    axes.set_title("Sequence bench, tt, 27 C", fontsize=10)
+    axes.set_title(title, fontsize=10)
     _save(figure, path)
 
 
@@ -57,18 +57,26 @@ def access(series, path):
     _save(figure, path)
 
 
-def waveforms(times, traces, title, path):
-    """traces: [(label, values)] in volts, over times in seconds, one panel each."""
+def waveforms(times, traces, title, path, window=None, marks=(), origin=0.0):
+    """traces: [(label, values)] in volts, over times in seconds, one panel each; times shown from origin."""
     figure, panels = plt.subplots(len(traces), 1, sharex=True, figsize=(WIDTH_IN, HEIGHT_IN + 1.5))
+    shown = [(time - origin) * 1e9 for time in times]
     for axes, (label, values) in zip(panels, traces):
         for name, trace in values:
-            axes.plot([time * 1e9 for time in times], trace, linewidth=0.8, label=name)
+            axes.plot(shown, trace, linewidth=0.8, label=name)
+        for time, _ in marks:
+            axes.axvline((time - origin) * 1e9, color="grey", linewidth=0.6, linestyle="--")
         axes.set_ylabel(label, fontsize=7, rotation=0, ha="right", va="center")
         axes.tick_params(labelsize=7)
         if len(values) > 1:
             axes.legend(fontsize=6, loc="right")
-    panels[0].set_title(title, fontsize=9)
-    panels[-1].set_xlabel("Time (ns)")
+    for time, text in marks:
+        panels[0].text((time - origin) * 1e9, 1.02, text, transform=panels[0].get_xaxis_transform(),
+                       fontsize=6, rotation=20, ha="left", va="bottom")
+    if window is not None:
+        panels[-1].set_xlim((window[0] - origin) * 1e9, (window[1] - origin) * 1e9)
+    panels[0].set_title(title, fontsize=9, pad=18 if marks else 6)
+    panels[-1].set_xlabel("Time from the rising edge (ns)" if origin else "Time (ns)")
     _save(figure, path)
 
 

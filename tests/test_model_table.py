@@ -54,3 +54,20 @@ def test_garbled_or_twice_fails(tmp_path):
 def test_no_run_fails(tmp_path):
     with pytest.raises(model_table.TableError, match="no corner"):
         model_table.render(tmp_path, "x")
+
+
+def test_second_temperature_from_folder(tmp_path):
+    write(tmp_path / "a", "ss", LOG)
+    write(tmp_path / "b", "ss_temp_125", LOG.replace("param_t_access_ns = 2.1991", "param_t_access_ns = 3.3"))
+    write(tmp_path / "c", "ff_temp_-40", LOG)
+    lines = model_table.render([tmp_path / "c", tmp_path / "b", tmp_path / "a"], "x").splitlines()
+    rows = [line for line in lines if line.startswith("| ")][1:]
+    assert rows[0].startswith("| ss | 1.08 | -40 | 2.199 |")
+    assert rows[1].startswith("| ss | 1.08 | 125 | 3.300 |")
+    assert rows[2].startswith("| ff | 1.32 | -40 |")
+
+
+def test_unknown_corner_folder_fails(tmp_path):
+    write(tmp_path, "nokit_temp_125", LOG)
+    with pytest.raises(model_table.TableError, match="not in"):
+        model_table.render(tmp_path, "x")

@@ -211,3 +211,20 @@ def test_one_late_or_early_cycle_shows(shift, victim):
     cycles = setup_hold.cycles()
     trace = behaviour(cycles, lambda index: index + shift if index == victim else index)
     assert trace != stimulus.expected_q(cycles)
+
+
+def test_shmoo_boundary_from_the_longest_period():
+    limits = {"bits_ok": (1, None)}
+    good, bad = {"bits_ok": 1}, {"bits_ok": 0}
+    results = {shmoo.key("tt", None, period, supply): good
+               for period in shmoo.PERIODS_NS for supply in shmoo.SUPPLIES_V}
+    for period in (2, 3):
+        results[shmoo.key("tt", None, period, 1.2)] = bad
+    results[shmoo.key("tt", None, 8, 0.9)] = bad
+    results[shmoo.key("tt", None, 12, 0.8)] = "no run folder"
+    edges = shmoo.boundary(results, limits, "tt", None)
+    assert edges[1.2] == 4
+    assert edges[0.9] == 10
+    assert edges[0.8] is None
+    assert edges[1.4] == 2
+    assert shmoo.boundary(results, limits, "ss", 125)[1.2] is None
