@@ -19,6 +19,6 @@ XMP1 BLB CSB DLB NW sg13_lv_pmos w=0.80u l=0.13u
 * n+ ring 0.3 um wide round the 3.84 x 3.82 um well, 12.2 um long:
 * R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 34 ohm
 XTN NW VDD ntap1 R=34 w=0.3u l=12.2u
-* p+ ring 0.3 um wide round the 3.36 x 2.21 um region, 9.94 um long: 42 ohm
-XTP PW VSS ptap1 R=42 w=0.3u l=9.94u
+* p+ ring 0.3 um wide round the 3.36 x 2.24 um region, 10.0 um long: 42 ohm
+XTP PW VSS ptap1 R=42 w=0.3u l=10.0u
 .ends lou_pre
