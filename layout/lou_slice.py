@@ -435,16 +435,21 @@ def ring(cell, carrier, x1, y1, x2, y2):
 
 
 # PRECHARGE AND MUX LEG
-# One column at the tile's pitch, drawn mirrored about the axis midway between BL and
-# BLB. From the bottom: the mux leg's NMOS in a p+ ring, then one n-well in an n+ ring
-# with the mux leg's PMOS under the precharge trio. BL and BLB rise on Metal2 through
-# both legs and jog out to the tile's columns above the trio. DL and DLB rise between
-# the legs, CSB comes up the axis between them, and CS stops below the NMOS.
+# One column at the tile's pitch, mirrored about the axis midway between BL and BLB
+# but for CS's contact. The mux leg's NMOS sits in a p+ ring at the bottom, and one
+# n-well in an n+ ring above it holds the leg's PMOS under the precharge trio. BL and
+# BLB rise on Metal2 from the legs' outer pads and step out to the tile's columns at
+# the trio. DL and DLB rise from the legs' inner pads and CSB up the axis.
 
 PRE_AXIS = (BL_X + BLB_X) / 2
 PRE_RING_X = (-0.21, 3.15)
 PRE_MARGIN = 0.31       # n-well inside the top edge, half of NW.b
 CS_X = 1.01      # the contact's poly pad merges with XMN0's gate, a poly space from it otherwise
+
+
+def diffusion_width(model, w, l, ng=1):
+    variant = pcell(model, w, l, ng)[0]
+    return layout.cell(variant).bbox_per_layer(layer["activ"]).width() * layout.dbu
 
 
 def draw_lou_pre():
@@ -456,7 +461,7 @@ def draw_lou_pre():
     flip = lambda x: round(2 * PRE_AXIS - x, 3)
     x_left, x_right = TILE_X
     left, right = PRE_RING_X
-    leg_x = (left + 0.60, flip(left + 0.60 + 0.81))
+    leg_x = (left + 0.60, flip(left + 0.60 + diffusion_width("nmos", w_leg, l_leg)))
 
     # NMOS LEG
     # BL | CS | DL and DLB | CS | BLB, gates joined by poly below the diffusion
@@ -491,7 +496,8 @@ def draw_lou_pre():
     # The trio clears the legs' gate ends by a poly space, because its outer gates lie
     # 0.035 um beside them.
     y_t = y_p + w_leg + 0.54
-    trio = transistor(cell, "pmos", 3 * w_pre, l_pre, PRE_AXIS - 0.915, y_t, ng=3)
+    trio_x = PRE_AXIS - diffusion_width("pmos", 3 * w_pre, l_pre, 3) / 2
+    trio = transistor(cell, "pmos", 3 * w_pre, l_pre, trio_x, y_t, ng=3)
     y_pchb = y_t + w_pre + 0.285
     box(cell, "poly", trio["gates"][0][0], y_t + w_pre + 0.17, trio["gates"][-1][1], y_pchb + 0.065)
     poly_contact(cell, PRE_AXIS, y_pchb)
@@ -510,10 +516,9 @@ def draw_lou_pre():
     lines = {"VSS": (p_bottom + 0.15, 0.30), "DL": (middle - 0.35, 0.21), "DLB": (middle + 0.35, 0.21),
              "VDD": (n_bottom + 0.15, 0.30), "PCHB": (y_pchb, 0.30)}
     riser = min(y_leg_n, lines["DL"][0]) - 0.145
-    for side, (bit, data, tile_x, trio_pad) in enumerate((("BL", "DL", BL_X, trio["pads"][1]),
-                                                         ("BLB", "DLB", BLB_X, trio["pads"][2]))):
-        bit_x, data_x = (n_legs[side]["s"], n_legs[side]["d"]) if side == 0 else \
-            (n_legs[side]["d"], n_legs[side]["s"])
+    sides = (("BL", "DL", BL_X, n_legs[0]["s"], n_legs[0]["d"], trio["pads"][1]),
+             ("BLB", "DLB", BLB_X, n_legs[1]["d"], n_legs[1]["s"], trio["pads"][2]))
+    for bit, data, tile_x, bit_x, data_x, trio_pad in sides:
         for x, y in ((bit_x, y_leg_n), (data_x, y_leg_n), (bit_x, y_leg_p), (data_x, y_leg_p),
                      (trio_pad, y_trio)):
             via(cell, "via1", x, y, along_x=False, below="square")
@@ -527,10 +532,9 @@ def draw_lou_pre():
         via(cell, "via2", data_x, data_y, below=None)
 
     # METAL3 LINES
-    # DL and DLB stop 0.30 um inside the side edges and are bridged by the assembly
+    # DL and DLB stop 0.30 um inside the side edges, for the group's own wiring to join
     for x in (left + 0.15, flip(left + 0.15)):
         stack(cell, x, lines["VDD"][0], "m3")
-    for x in (0.40, flip(0.40)):
         stack(cell, x, lines["VSS"][0], "m3")
     for net, (y, width) in lines.items():
         ends = (x_left + 0.30, x_right - 0.30) if net in ("DL", "DLB") else TILE_X
