@@ -434,6 +434,343 @@ def ring(cell, carrier, x1, y1, x2, y2):
     box(cell, "m1", x2 - 0.23, y1 + 0.07, x2 - 0.07, y2 - 0.07)
 
 
+# GROUP BLOCKS
+# Blocks under a bit group span 18.40 um and abut copies of themselves side by side.
+# Their Metal3 lines run across the whole width and their Metal4 straps over the
+# whole height, so neighbours join by abutment.
+
+GROUP_WIDTH = 18.40
+STRAPS = {"VSS": 0.40, "D": 4.00, "DL": 8.90, "DLB": 9.90, "SO": 13.60, "Q": 15.60, "VDD": 18.00}
+
+
+def line(cell, net, y1, y2):
+    box(cell, "m3", 0.0, y1, GROUP_WIDTH, y2)
+    label(cell, "m3", net, 1.0, (y1 + y2) / 2)
+
+
+def strap(cell, net, height, taps=()):
+    """A net's Metal4 strap over the block's height, with a via3 at each y in taps."""
+    x = STRAPS[net]
+    box(cell, "m4", x - 0.15, 0.0, x + 0.15, height)
+    label(cell, "m4", net, x, height / 2)
+    for y in taps:
+        via(cell, "via3", x, y, below="tight", above=None)
+
+
+def ring_tie(cell, xs, y, top="m3"):
+    """Stacks from a ring's Metal1 up to the supply line over it."""
+    for x in xs:
+        stack(cell, x, y, top, first="square")
+
+
+# SENSE AMPLIFIER
+# The input pair and the mirror are each one diffusion of four fingers centred on
+# x = 9.40, midway between the DL and DLB straps, ABBA with DIO on the middle column
+# and OUTB on the outer ones in both rows. DIO rises straight up the axis and OUTB on
+# a column to either side, joined above the pair, so the two nodes cross once. The
+# dummies are diffusions of their own with every terminal on the rail, which LVS
+# drops. The precharge trio sits above the mirror with its DL and DLB bars under
+# their straps, the output stage right of the pair and the WE inverter at the left.
+
+SA_AXIS = 9.40
+
+
+def draw_sa():
+    cell = layout.create_cell("lou_sa")
+    sizes = netlist("lou_sa")
+    height = 9.90
+    y_n, y_p, y_t = 1.50, 5.00, 7.86          # NMOS, PMOS and precharge rows
+    upper_n, lower_p = 2.85, 4.60             # gate contacts beside the middle band
+    vss_y, sae_y, we_y, pchb_y, vdd_y = 0.32, 3.22, 3.67, 8.79, 9.23
+    comb_y, bar_y, outb_y, sob_y = 7.33, 7.755, 4.60, 5.20
+
+    def size(name):
+        return sizes[name][4:]
+
+    def wire(metal, x1, y1, x2, y2, half=0.08):
+        box(cell, metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def drop(x, y_from, y_to):
+        """Metal2 from a via1 at y_from to a via2 onto a Metal3 line at y_to."""
+        via(cell, "via1", x, y_from, along_x=False, below="square", above="tight")
+        wire("m2", x, y_from, x, y_to, 0.105)
+        box(cell, "m2", x - 0.105, y_to - 0.175, x + 0.105, y_to + 0.175)
+        via(cell, "via2", x, y_to, along_x=False, below="tight", above=None)
+        box(cell, "m3", x - 0.145, y_to - 0.105, x + 0.145, y_to + 0.105)
+
+    def contact(x, y, along_x=True):
+        """Gate contact with Metal1 reaching 0.05 past the cut at both ends."""
+        poly_contact(cell, x, y)
+        if along_x:
+            box(cell, "m1", x - 0.13, y - 0.08, x + 0.13, y + 0.08)
+        else:
+            box(cell, "m1", x - 0.08, y - 0.13, x + 0.08, y + 0.13)
+
+    def place(model, name, x, y, flip=False, ng=1):
+        """A device from the netlist, its source pad left (right when flipped)."""
+        w, l = size(name)
+        device = transistor(cell, model, w, l, x, y, ng)
+        device["mid"] = sum(device["gate"]) / 2
+        device["top"] = y + w / ng
+        if flip:
+            device["s"], device["d"] = device["d"], device["s"]
+        return device
+
+    def upper_contact(device, y):
+        box(cell, "poly", device["gate"][0], device["poly"][1] - 0.01, device["gate"][1], y)
+        contact(device["mid"], y)
+
+    def lower_contact(device, y):
+        box(cell, "poly", device["gate"][0], y, device["gate"][1], device["poly"][0] + 0.01)
+        contact(device["mid"], y)
+
+    # INPUT PAIR
+    # OUTB | XIN0 | TAIL | XIN1 | DIO | XIN1 | TAIL | XIN0 | OUTB
+    w_in, l_in = size("XIN0")
+    assert size("XIN1") == (w_in, l_in)
+    finger = w_in / 2
+    pitch = l_in + 0.38
+    pair = transistor(cell, "nmos", w_in * 2, l_in, SA_AXIS - 0.15 - 2 * pitch, y_n, ng=4)
+    outb_left, tail_left, dio, tail_right, outb_right = pair["pads"]
+    fingers = sorted(set(pair["gates"]))
+    top_n = y_n + finger
+
+    # DL on the inner fingers, DLB on the outer ones, both contacted below
+    box(cell, "poly", fingers[1][0], 1.10, fingers[2][1], 1.40)
+    for left, right in (fingers[0], fingers[3]):
+        box(cell, "poly", left, 0.62, right, y_n)
+    box(cell, "poly", fingers[0][0], 0.62, fingers[3][1], 0.92)
+    # Both lines reach Metal2 at y = 1.00, so their stacks to the straps match.
+    contact(STRAPS["DL"], 1.25, along_x=False)
+    box(cell, "m1", STRAPS["DL"] - 0.08, 1.00, STRAPS["DL"] + 0.08, 1.25)
+    stack(cell, STRAPS["DL"], 1.00, "m4", first="square")
+    contact(STRAPS["DLB"], 0.77)
+    via(cell, "via1", STRAPS["DLB"], 0.77, below="square", above="land")
+    wire("m2", STRAPS["DLB"], 0.77, STRAPS["DLB"], 1.00, 0.105)
+    via(cell, "via2", STRAPS["DLB"], 1.00, below="tight", above="land")
+    via(cell, "via3", STRAPS["DLB"], 1.00, below=None)
+
+    # tail, DIO and OUTB
+    tail_y = y_n + 0.25
+    for x in (tail_left, tail_right):
+        via(cell, "via1", x, tail_y, below="square")
+    via(cell, "via1", dio, top_n - 0.25, along_x=False, below="square")
+    outb_bar = (2.70, 2.99)
+    for x in (outb_left, outb_right):
+        box(cell, "m1", x - 0.08, top_n - 0.10, x + 0.08, outb_bar[1])
+    box(cell, "m1", outb_left - 0.08, outb_bar[0], outb_right + 0.08, outb_bar[1])
+
+    # dummies on VSS
+    dummy_x = (pair["pads"][0] - 0.15 - 0.21 - (l_in + 0.68), pair["pads"][-1] + 0.15 + 0.21)
+    for x in dummy_x:
+        dummy = transistor(cell, "nmos", finger, l_in, x, y_n)
+        middle = sum(dummy["gate"]) / 2
+        box(cell, "poly", dummy["gate"][0], 1.02, dummy["gate"][1], y_n)
+        poly_contact(cell, middle, 1.17)
+        for pad in (dummy["s"], dummy["d"], middle):
+            box(cell, "m1", pad - 0.08, 0.43, pad + 0.08, y_n + 0.30 if pad != middle else 1.30)
+
+    # MIRROR
+    # OUTB | XMO | VDD | XMD | DIO | XMD | VDD | XMO | OUTB, one gate comb above
+    w_mirror, l_mirror = size("XMD")
+    assert size("XMO") == (w_mirror, l_mirror)
+    finger_p = w_mirror / 2
+    pitch_p = l_mirror + 0.38
+    mirror = transistor(cell, "pmos", w_mirror * 2, l_mirror, SA_AXIS - 0.15 - 2 * pitch_p, y_p, ng=4)
+    top_p = y_p + finger_p
+    combs = sorted(set(mirror["gates"]))
+    box(cell, "poly", combs[0][0], top_p + 0.17, combs[3][1], comb_y + 0.15)
+    for x in (sum(combs[0]) / 2, SA_AXIS, sum(combs[3]) / 2):
+        contact(x, comb_y)
+    box(cell, "m1", SA_AXIS - 0.08, top_p - 0.10, SA_AXIS + 0.08, comb_y)
+    outb_p = (mirror["pads"][0], mirror["pads"][4])
+    for x in mirror["pads"][1::2]:
+        box(cell, "m1", x - 0.08, 4.07, x + 0.08, y_p + 0.10)
+
+    # DIO up the axis, OUTB on the outer columns
+    via(cell, "via1", SA_AXIS, y_p + 0.25, along_x=False, below="square")
+    wire("m2", SA_AXIS, top_n - 0.25, SA_AXIS, y_p + 0.25, 0.10)
+    for x in outb_p:
+        via(cell, "via1", x, outb_bar[0] + 0.145, below=None)
+        via(cell, "via1", x, y_p + 0.25, along_x=False, below="square")
+        wire("m2", x, outb_bar[0] + 0.145, x, y_p + 0.25, 0.10)
+        via(cell, "via2", x, outb_y, below=None)
+
+    # dummies on VDD
+    for x in (mirror["pads"][0] - 0.15 - 0.21 - (l_mirror + 0.68), mirror["pads"][-1] + 0.15 + 0.21):
+        dummy = transistor(cell, "pmos", finger_p, l_mirror, x, y_p)
+        middle = sum(dummy["gate"]) / 2
+        box(cell, "poly", dummy["gate"][0], lower_p - 0.15, dummy["gate"][1], y_p)
+        poly_contact(cell, middle, lower_p)
+        for pad in (dummy["s"], dummy["d"], middle):
+            box(cell, "m1", pad - 0.08, 4.07, pad + 0.08, y_p + 0.30 if pad != middle else lower_p + 0.13)
+
+    # PRECHARGE TRIO
+    # VDD | XPC0 | DL, DL | XEQ | DLB, DLB | XPC1 | VDD, each its own diffusion
+    w_pc, l_pc = size("XPC0")
+    span = l_pc + 0.38
+    eq = place("pmos", "XEQ", SA_AXIS - 0.15 - span / 2, y_t)
+    pc0 = place("pmos", "XPC0", eq["s"] - 0.15 - 0.21 - span - 0.30, y_t)
+    pc1 = place("pmos", "XPC1", eq["d"] + 0.15 + 0.21, y_t, flip=True)
+    for device in (pc0, eq, pc1):
+        box(cell, "poly", device["gate"][0], device["poly"][1] - 0.01, device["gate"][1], pchb_y + 0.15)
+    box(cell, "poly", pc0["gate"][0], pchb_y - 0.15, pc1["gate"][1], pchb_y + 0.15)
+    contact(SA_AXIS, pchb_y)
+    stack(cell, SA_AXIS, pchb_y, "m3", first="square")
+    for net, pads in (("DL", (pc0["d"], eq["s"])), ("DLB", (eq["d"], pc1["d"]))):
+        for x in pads:
+            box(cell, "m1", x - 0.08, bar_y, x + 0.08, y_t + 0.10)
+        box(cell, "m1", pads[0] - 0.08, bar_y - 0.145, pads[1] + 0.08, bar_y + 0.145)
+        stack(cell, STRAPS[net], bar_y, "m4", first="tight")
+    for x in (pc0["s"], pc1["s"]):
+        box(cell, "m1", x - 0.08, y_t + 0.30, x + 0.08, 9.20)
+
+    # OUTPUT STAGE
+    # NMOS: XTL | N1 XN1 VSS XN2 SOB | XSN, PMOS: XRS | XSP | N1 XP1 VDD XP2 SOB
+    right_n = dummy_x[1] + l_in + 0.68 + 0.21
+    tail = place("nmos", "XTL", right_n, y_n, flip=True)
+    diodes = transistor(cell, "nmos", 2 * size("XN1")[0], size("XN1")[1], right_n + 1.89, y_n, ng=2)
+    n1, vss_n, sob = diodes["pads"]
+    switch_n = place("nmos", "XSN", diodes["pads"][-1] + 0.15 + 0.21, y_n)
+    followers = transistor(cell, "pmos", 2 * size("XP1")[0], size("XP1")[1], right_n + 1.89, y_p, ng=2)
+    reset = place("pmos", "XRS", right_n - 0.60, y_p, flip=True)
+    switch_p = place("pmos", "XSP", right_n + 0.42, y_p)
+
+    # tail to the pair on Metal2 over the row, SAE from the middle band
+    via(cell, "via1", tail["d"], tail_y, below="square")
+    upper_contact(tail, upper_n)
+    drop(tail["mid"], upper_n, sae_y)
+    box(cell, "m1", tail["s"] - 0.08, 0.43, tail["s"] + 0.08, y_n + 0.30)
+
+    # N1 and SOB columns, diodes tied above. SOB rises right of the followers,
+    # clear of XP2's gate stack.
+    n1_gates = sorted(set(diodes["gates"]))
+    box(cell, "poly", n1_gates[0][0], 2.08, n1_gates[1][1], 2.38)
+    box(cell, "poly", n1_gates[0][0], diodes["poly"][1] - 0.01, n1_gates[1][1], 2.10)
+    contact(sum(n1_gates[0]) / 2, 2.23)
+    box(cell, "m1", n1 - 0.08, y_n + 0.20, n1 + 0.08, 2.31)
+    box(cell, "m1", n1 - 0.08, 2.15, sum(n1_gates[0]) / 2 + 0.08, 2.31)
+    box(cell, "m1", vss_n - 0.08, 0.43, vss_n + 0.08, y_n + 0.30)
+    p_n1, p_vdd, p_sob = followers["pads"]
+    for y in (y_n + 0.20, 5.75):
+        via(cell, "via1", n1, y, along_x=False, below="square")
+    wire("m2", n1, y_n + 0.20, n1, 5.75, 0.105)
+    sob_x = sob + 0.39
+    for y in (y_n + 0.20, sob_y):
+        via(cell, "via1", sob, y, along_x=False, below="square")
+        wire("m2", sob, y, sob_x, y, 0.145)
+    wire("m2", sob_x, y_n + 0.20, sob_x, sob_y, 0.105)
+    via(cell, "via2", sob_x, sob_y, below=None)
+
+    # followers, XP1 on DIO above and XP2 on OUTB below
+    p_gates = sorted(set(followers["gates"]))
+    box(cell, "poly", p_gates[0][0], followers["poly"][1] - 0.01, p_gates[0][1], comb_y + 0.15)
+    contact(sum(p_gates[0]) / 2, comb_y, along_x=False)
+    box(cell, "poly", p_gates[1][0], lower_p - 0.15, p_gates[1][1], followers["poly"][0] + 0.01)
+    contact(sum(p_gates[1]) / 2, lower_p)
+    stack(cell, sum(p_gates[1]) / 2, lower_p, "m3", first="square")
+    wire("m1", sum(combs[3]) / 2, comb_y, sum(p_gates[0]) / 2, comb_y)
+    wire("m3", outb_p[1], outb_y, sum(p_gates[1]) / 2, outb_y, 0.105)
+    box(cell, "m1", p_vdd - 0.08, top_p - 0.10, p_vdd + 0.08, 9.20)
+
+    # output inverter and SO
+    upper_contact(switch_n, upper_n)
+    wire("m1", switch_n["mid"], upper_n, sob_x, upper_n)
+    via(cell, "via1", sob_x, upper_n, below="square")
+    box(cell, "m1", switch_n["s"] - 0.08, 0.43, switch_n["s"] + 0.08, y_n + 0.30)
+    so_n = 1.70
+    via(cell, "via1", switch_n["d"], so_n, along_x=False, below="square", above="land")
+    via(cell, "via2", switch_n["d"], so_n, below=None)
+    wire("m3", STRAPS["SO"], so_n, switch_n["d"], so_n, 0.105)
+    sob_p = reset["s"] + 0.13
+    upper_contact(switch_p, switch_p["top"] + 0.33)
+    wire("m1", switch_p["mid"], switch_p["top"] + 0.33, sob_p, switch_p["top"] + 0.33)
+    drop(sob_p, switch_p["top"] + 0.33, sob_y)
+    so_p = switch_p["top"] - 0.15
+    via(cell, "via1", switch_p["d"], so_p, along_x=False, below="square", above="land")
+    via(cell, "via2", switch_p["d"], so_p, below=None)
+    box(cell, "m3", STRAPS["SO"] - 0.15, so_p - 0.12, switch_p["d"] + 0.15, so_p + 0.12)
+    box(cell, "m1", switch_p["s"] - 0.08, 4.07, switch_p["s"] + 0.08, y_p + 0.30)
+
+    # SOB reset, its VDD through XSP's and its SAE straight down from below
+    box(cell, "m1", reset["s"], y_p + 0.07, switch_p["s"], y_p + 0.23)
+    lower_contact(reset, lower_p)
+    via(cell, "via1", reset["mid"], lower_p, along_x=False, below="square")
+    wire("m2", reset["mid"], lower_p, reset["mid"], sae_y, 0.105)
+    via(cell, "via2", reset["mid"], sae_y, along_x=False, below="tight", above=None)
+    via(cell, "via1", reset["d"], sob_y, along_x=False, below="square", above="land")
+    via(cell, "via2", reset["d"], sob_y, below=None)
+    wire("m3", reset["d"], sob_y, sob_x, sob_y, 0.105)
+
+    # PRE-BIAS AND WRITE GATE
+    # NMOS: XWN | XTW | XTB, PMOS: XWP above XWN, then XEO
+    left = 1.20
+    we_n = place("nmos", "XWN", left, y_n)
+    gate_w = place("nmos", "XTW", left + 1.02, y_n)
+    w_bias = size("XTB")[0]
+    assert w_bias <= 1.00, "XTB is drawn for up to 1.00 um"
+    bias = place("nmos", "XTB", left + 2.04, y_n)
+    we_p = place("pmos", "XWP", left, y_p)
+
+    # WE on a column left of the inverter, WEB on one right of it
+    upper_contact(we_n, upper_n)
+    lower_contact(we_p, lower_p)
+    we_x = left - 0.07
+    for y in (upper_n, lower_p):
+        wire("m1", we_x, y, we_n["mid"], y)
+        via(cell, "via1", we_x, y, below="square")
+    wire("m2", we_x, upper_n, we_x, lower_p, 0.10)
+    via(cell, "via2", we_x, we_y, below=None)
+    web_y = (y_n + 0.15, y_p + 0.30)
+    for y in web_y:
+        via(cell, "via1", we_n["d"], y, along_x=False, below="square")
+    wire("m2", we_n["d"], web_y[0], we_n["d"], web_y[1], 0.10)
+    box(cell, "m1", 0.43, y_n + 0.07, we_n["s"] + 0.08, y_n + 0.23)
+    box(cell, "m1", 0.78, y_p + 0.07, we_p["s"] + 0.08, y_p + 0.23)
+
+    # WEB to XTW below, TBW between XTW and XTB, PCHB up to its line
+    lower_contact(gate_w, 1.17)
+    wire("m1", we_n["d"], 1.17, gate_w["mid"], 1.17)
+    box(cell, "m1", we_n["d"] - 0.08, 1.17, we_n["d"] + 0.08, y_n + 0.10)
+    box(cell, "m1", gate_w["s"] - 0.08, y_n + 0.30, gate_w["s"] + 0.08, 3.38)
+    wire("m1", gate_w["d"], y_n + 0.30, bias["s"], y_n + 0.30)
+    upper_contact(bias, upper_n)
+    drop(bias["mid"], upper_n, pchb_y)
+    via(cell, "via1", bias["d"], tail_y, below="square")
+    wire("m2", bias["d"], tail_y, tail["s"], tail_y, 0.105)
+
+    # equaliser between DIO and OUTB
+    link = place("pmos", "XEO", dummy_x[0] - 1.40, top_p - size("XEO")[0], flip=True)
+    lower_contact(link, link["poly"][0] - 0.15)
+    wire("m1", link["mid"], link["poly"][0] - 0.15, link["mid"] + 0.60, link["poly"][0] - 0.15)
+    drop(link["mid"] + 0.60, link["poly"][0] - 0.15, sae_y)
+    box(cell, "m1", link["s"] - 0.08, top_p - 0.10, link["s"] + 0.08, comb_y)
+    wire("m1", link["s"], comb_y, sum(combs[0]) / 2, comb_y)
+    via(cell, "via1", link["d"], top_p - 0.15, along_x=False, below="square")
+    wire("m2", link["d"], top_p - 0.15, link["d"], outb_y, 0.10)
+    via(cell, "via2", link["d"], outb_y, along_x=False, below="tight")
+    wire("m3", link["d"], outb_y, outb_p[0], outb_y, 0.105)
+
+    # RINGS, LINES AND STRAPS
+    ring(cell, "p", 0.20, 0.20, GROUP_WIDTH - 0.20, 3.45)
+    ring(cell, "n", 0.55, 4.00, GROUP_WIDTH - 0.55, 9.35)
+    box(cell, "nwell", 0.31, 3.76, GROUP_WIDTH - 0.31, 9.59)
+    box(cell, "psd", 0.88, 4.33, GROUP_WIDTH - 0.88, 9.02)
+    ring_tie(cell, (2.60, 5.20, 10.60, 13.20, 17.40), vss_y)
+    ring_tie(cell, (2.60, 5.80, 7.40, 11.80, 14.20, 16.80), vdd_y)
+    line(cell, "VSS", 0.20, 0.44)
+    line(cell, "SAE", sae_y - 0.12, sae_y + 0.12)
+    line(cell, "WE", we_y - 0.12, we_y + 0.12)
+    line(cell, "PCHB", pchb_y - 0.105, pchb_y + 0.105)
+    line(cell, "VDD", 9.11, 9.35)
+    strap(cell, "VSS", height, [vss_y])
+    strap(cell, "DL", height)
+    strap(cell, "DLB", height)
+    strap(cell, "SO", height, [so_n, so_p])
+    strap(cell, "VDD", height, [vdd_y])
+    return cell
+
+
 # SLICE
 # From the bottom: sense amplifier, write driver, precharge and mux leg, then the
 # sixteen tiles. Row r sits in n-well r/2 and p-region (r+1)/2, and extra p+ strips
@@ -542,15 +879,12 @@ def report(tile, slice_cell):
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    tile = draw_cell()
-    slice_cell = draw_slice(tile)
-    latch = draw_block("lou_dout", bus=False)[0]
-    blocks = [layout.cell(name) for name in ("lou_pre", "lou_wdrv", "lou_sa")]
-    for cell in [tile, slice_cell, latch] + blocks:
+    for cell in (draw_cell(), draw_sa()):
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
-    report(tile, slice_cell)
+        size = cell.dbbox()
+        print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
 
 
 main()
