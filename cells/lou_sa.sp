@@ -43,9 +43,10 @@ XSN SO SOB VSS PW sg13_lv_nmos w=0.40u l=0.13u
 XSP SO SOB VDD NW sg13_lv_pmos w=0.80u l=0.13u
 
 * ring ties
-* n+ ring 0.3 um wide round a 5.0 x 2.0 um well, 14 um long:
-* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 30 ohm
-XTN NW VDD ntap1 R=30 w=0.3u l=14u
-* p+ ring 0.3 um wide round a 5.0 x 2.0 um region, 14 um long: 30 ohm
-XTP PW VSS ptap1 R=30 w=0.3u l=14u
+* n+ ring 0.3 um wide round the 17.78 x 5.83 um well, 44.1 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 9.6 ohm
+XTN NW VDD ntap1 R=9.6 w=0.3u l=44.1u
+* p+ ring 0.3 um wide round the 18.00 x 3.25 um region, 41.3 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 10.3 ohm
+XTP PW VSS ptap1 R=10.3 w=0.3u l=41.3u
 .ends lou_sa
