@@ -434,6 +434,142 @@ def ring(cell, carrier, x1, y1, x2, y2):
     box(cell, "m1", x2 - 0.23, y1 + 0.07, x2 - 0.07, y2 - 0.07)
 
 
+# GROUP BLOCKS
+# Blocks under a bit group span 18.40 um and abut copies of themselves side by side.
+# Their Metal3 lines run across the whole width and their Metal4 straps over the
+# whole height, so neighbours join by abutment.
+
+GROUP_WIDTH = 18.40
+STRAPS = {"VSS": 0.40, "D": 4.00, "DL": 8.90, "DLB": 9.90, "SO": 13.60, "Q": 15.60, "VDD": 18.00}
+
+
+def line(cell, net, y1, y2):
+    box(cell, "m3", 0.0, y1, GROUP_WIDTH, y2)
+    label(cell, "m3", net, 1.0, (y1 + y2) / 2)
+
+
+def strap(cell, net, height, taps=()):
+    """A net's Metal4 strap over the block's height, with a via3 at each y in taps."""
+    x = STRAPS[net]
+    box(cell, "m4", x - 0.15, 0.0, x + 0.15, height)
+    label(cell, "m4", net, x, height / 2)
+    for y in taps:
+        via(cell, "via3", x, y, below="tight", above=None)
+
+
+def spans(place):
+    """Each finger's gate span once, left to right: the PMOS PCell draws its first
+    finger's poly twice."""
+    return sorted(set(place["gates"]))
+
+
+def ring_tie(cell, xs, y, top="m3"):
+    """Stacks from a ring's Metal1 up to the supply line over it."""
+    for x in xs:
+        stack(cell, x, y, top, first="square")
+
+
+# WRITE DRIVER
+# Both pull-down stacks share one diffusion round a middle VSS column at 9.40, each
+# device folded in two, with the data lines on the inner columns. The keepers share
+# their VDD column above it and cross on Metal1 by point symmetry, so DL and DLB see
+# the same wiring. The data inverter sits left of the rows, beside the D strap.
+
+def draw_wdrv():
+    cell = layout.create_cell("lou_wdrv")
+    height = 5.74
+    gate_we, bottom_n, gate_top = 0.80, 1.09, 2.22     # NMOS gate rows and diffusion
+    gate_low, bottom_p, gate_high = 3.82, 4.09, 4.66   # PMOS gate rows and diffusion
+
+    # pull-down stacks
+    # VSS | XE0 | S0 | XN0 | DL | XN0 | S0 | XE0 | VSS | XE1 | S1 | XN1 | DLB | ... | VSS
+    pulls = transistor(cell, "nmos", 6.4, 0.13, 9.40 - 0.15 - 4 * 0.51, bottom_n, ng=8)
+    pads, gates = pulls["pads"], spans(pulls)
+    top_n = bottom_n + 0.80
+    for x in pads[0::4]:
+        box(cell, "m1", x - 0.08, top_n, x + 0.08, 2.60)
+    for left, right in (pads[1:4:2], pads[5:8:2]):
+        via(cell, "via1", left, 1.78, below="square")
+        via(cell, "via1", right, 1.78, below="square")
+        box(cell, "m2", left, 1.675, right, 1.885)
+
+    # write enable below the diffusion
+    for left, right in (gates[0], gates[3], gates[4], gates[7]):
+        poly_contact(cell, (left + right) / 2, gate_we)
+    box(cell, "m1", sum(gates[0]) / 2 - 0.13, gate_we - 0.08, sum(gates[7]) / 2 + 0.13, gate_we + 0.08)
+    via(cell, "via1", 9.40, gate_we, above="land")
+    via(cell, "via2", 9.40, gate_we, below=None, above=None)
+
+    # DB and D above the diffusion, each on the finger pair round its data line
+    for pair, net in ((gates[1:3], "DB"), (gates[5:7], "D")):
+        centre = (pair[0][0] + pair[1][1]) / 2
+        box(cell, "poly", pair[0][0], top_n + 0.16, pair[1][1], gate_top + 0.15)
+        poly_contact(cell, centre, gate_top)
+        if net == "D":
+            via(cell, "via1", centre, gate_top, below="square", above="long")
+            via(cell, "via2", centre, gate_top, below=None, above=None)
+        else:
+            via(cell, "via1", centre, gate_top, below="square")
+
+    # data lines down to their straps
+    for column, line_x in ((pads[2], STRAPS["DL"]), (pads[6], STRAPS["DLB"])):
+        via(cell, "via1", column, 1.30, below="square")
+        box(cell, "m2", min(column, line_x) - 0.145, 1.195, max(column, line_x) + 0.145, 1.405)
+        via(cell, "via2", line_x, 1.30, below=None, above="land")
+
+    # data inverter
+    inverter = transistor(cell, "nmos", 0.30, 0.13, 4.295, 1.59)
+    poly_contact(cell, sum(inverter["gate"]) / 2, 1.32)
+    box(cell, "m1", STRAPS["D"], 1.24, sum(inverter["gate"]) / 2 + 0.13, 1.40)
+    stack(cell, STRAPS["D"], 1.32, "m4", first="square")
+    box(cell, "m1", inverter["s"] - 0.08, 1.89, inverter["s"] + 0.08, 2.60)
+    via(cell, "via1", inverter["d"], 1.74, below="square")
+    upper = transistor(cell, "pmos", 0.60, 0.13, 4.295, bottom_p, ng=2)
+    box(cell, "poly", spans(upper)[0][0], gate_low - 0.15, spans(upper)[1][1], bottom_p - 0.12)
+    poly_contact(cell, upper["pads"][1], gate_low)
+    box(cell, "m1", STRAPS["D"], gate_low - 0.08, upper["pads"][1] + 0.13, gate_low + 0.08)
+    stack(cell, STRAPS["D"], gate_low, "m4", first="square")
+    for x in upper["pads"][0::2]:
+        box(cell, "m1", x - 0.08, bottom_p + 0.30, x + 0.08, 5.00)
+    via(cell, "via1", upper["pads"][1], bottom_p + 0.15, along_x=False, below="square")
+    box(cell, "m2", inverter["d"] - 0.10, 1.74, inverter["d"] + 0.10, bottom_p + 0.15)
+    box(cell, "m2", inverter["d"] - 0.10, gate_top - 0.105, 8.38 + 0.145, gate_top + 0.105)
+    box(cell, "m3", STRAPS["D"] - 0.145, gate_top - 0.105, pads[6] + 0.145, gate_top + 0.105)
+
+    # keepers
+    # DL | XK0 | VDD | XK1 | DLB, XK0's gate contact above and XK1's below
+    keepers = transistor(cell, "pmos", 0.60, 0.13, 9.40 - 0.15 - 0.51, bottom_p, ng=2)
+    dl, vdd, dlb = keepers["pads"]
+    left, right = (sum(span) / 2 for span in spans(keepers))
+    poly_contact(cell, left, gate_high)
+    box(cell, "m1", left - 0.13, gate_high - 0.08, dlb + 0.08, gate_high + 0.08)
+    box(cell, "m1", dlb - 0.08, bottom_p + 0.30, dlb + 0.08, gate_high)
+    poly_contact(cell, right, gate_low)
+    box(cell, "m1", dl - 0.08, gate_low - 0.08, right + 0.13, gate_low + 0.08)
+    box(cell, "m1", dl - 0.08, gate_low, dl + 0.08, bottom_p)
+    for x in (STRAPS["DL"], STRAPS["DLB"]):
+        stack(cell, x, bottom_p + 0.15, "m4", along_x=False, first="square")
+    via(cell, "via1", vdd, bottom_p + 0.15, along_x=False, below="square")
+    box(cell, "m2", vdd - 0.105, bottom_p + 0.15, vdd + 0.105, 5.04)
+    via(cell, "via2", vdd, 5.04, below="tight", above=None)
+
+    # rings, lines and straps
+    ring(cell, "p", 3.40, 0.20, 12.10, 2.78)
+    ring(cell, "n", 3.40, 3.26, 10.75, 5.19)
+    box(cell, "nwell", 3.16, 3.02, 10.99, 5.43)
+    ring_tie(cell, (4.60, 6.60, 8.00, 10.80), 0.35)
+    ring_tie(cell, (4.00, 6.50, 8.20, 10.40), 5.04)
+    line(cell, "VSS", 0.20, 0.48)
+    line(cell, "WE", gate_we - 0.105, gate_we + 0.105)
+    line(cell, "VDD", 4.89, 5.19)
+    strap(cell, "VSS", height, [0.34])
+    strap(cell, "D", height, [gate_top])
+    strap(cell, "DL", height, [1.30])
+    strap(cell, "DLB", height, [1.30])
+    strap(cell, "VDD", height, [5.04])
+    return cell
+
+
 # SLICE
 # From the bottom: sense amplifier, write driver, precharge and mux leg, then the
 # sixteen tiles. Row r sits in n-well r/2 and p-region (r+1)/2, and extra p+ strips
@@ -542,15 +678,10 @@ def report(tile, slice_cell):
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    tile = draw_cell()
-    slice_cell = draw_slice(tile)
-    latch = draw_block("lou_dout", bus=False)[0]
-    blocks = [layout.cell(name) for name in ("lou_pre", "lou_wdrv", "lou_sa")]
-    for cell in [tile, slice_cell, latch] + blocks:
+    for cell in (draw_cell(), draw_wdrv()):
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
-    report(tile, slice_cell)
 
 
 main()
