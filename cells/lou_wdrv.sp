@@ -19,8 +19,10 @@ XK0 DL DLB VDD NW sg13_lv_pmos w=0.30u l=0.13u
 XK1 DLB DL VDD NW sg13_lv_pmos w=0.30u l=0.13u
 
 * ring ties
-* n+ ring 0.3 um wide round a 2.6 x 1.0 um well, 7.2 um long: 57 ohm
-XTN NW VDD ntap1 R=57 w=0.3u l=7.2u
-* p+ ring 0.3 um wide round a 2.6 x 1.6 um region, 8.4 um long: 49 ohm
-XTP PW VSS ptap1 R=49 w=0.3u l=8.4u
+* n+ ring 0.3 um wide round the 7.05 x 1.63 um well, 17.4 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 24 ohm
+XTN NW VDD ntap1 R=24 w=0.3u l=17.4u
+* p+ ring 0.3 um wide round the 8.40 x 2.28 um region, 21.4 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 20 ohm
+XTP PW VSS ptap1 R=20 w=0.3u l=21.4u
 .ends lou_wdrv

@@ -678,10 +678,14 @@ def report(tile, slice_cell):
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    for cell in (draw_cell(), draw_wdrv()):
+    blocks = [draw_wdrv()]
+    for cell in [draw_cell()] + blocks:
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
+    for cell in blocks:
+        size = cell.dbbox()
+        print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
 
 
 main()
