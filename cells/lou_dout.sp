@@ -23,6 +23,10 @@ XDN Q Y VSS PW sg13_lv_nmos w=1.50u l=0.13u
 XDP Q Y VDD NW sg13_lv_pmos w=3.00u l=0.13u
 
 * ring ties
-XTN NW VDD ntap1 R=49 w=0.3u l=8.4u
-XTP PW VSS ptap1 R=49 w=0.3u l=8.4u
+* n+ ring 0.3 um wide round the 10.13 x 2.07 um well, 24.4 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 17 ohm
+XTN NW VDD ntap1 R=17 w=0.3u l=24.4u
+* p+ ring 0.3 um wide round the 10.13 x 1.65 um region, 23.6 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 18 ohm
+XTP PW VSS ptap1 R=18 w=0.3u l=23.6u
 .ends lou_dout

@@ -570,6 +570,97 @@ def draw_wdrv():
     return cell
 
 
+# OUTPUT LATCH
+# One NMOS row in a p+ ring under one PMOS row in an n-well, each NMOS and PMOS pair
+# on the same pad columns. NMOS gates are contacted above their row and PMOS gates
+# below it. Each gate jogs on Metal1 to its own rail pad or to a free column, so nets
+# cross between the rows on Metal2 columns 0.51 um apart and meet on Metal3 tracks
+# between the rings. Rails leave the rows outward on Metal1 to their rings.
+
+def draw_dout():
+    cell = layout.create_cell("lou_dout")
+    height = 5.55
+    origin = 7.90
+    y_n, gate_n = 0.85, 1.55        # NMOS diffusion bottom and gate contacts
+    gate_p, y_p = 3.20, 3.50        # PMOS gate contacts and diffusion bottom
+    tracks = {"QLE": 1.80, "X": 2.22, "Y": 2.64, "QLEB": 3.06, "SO": 1.00, "Q": 1.00}
+
+    # devices
+    # pair: NMOS and PMOS left pad offsets, widths, fingers, gate columns
+    pairs = {
+        "enable": (0.00, 0.00, 0.30, 0.60, 1, 0.00, 0.00),
+        "input": (1.53, 1.53, 0.40, 0.60, 1, 1.02, 1.02),
+        "feedback": (2.55, 2.61, 0.20, 0.30, 1, 3.63, 4.14),
+        "keeper": (4.59, 4.65, 0.20, 0.30, 1, 5.16, 5.16),
+        "storage": (5.67, 5.67, 0.40, 0.80, 1, 5.67, 5.67),
+        "driver": (6.69, 6.69, 1.50, 3.00, 4, 6.69, 6.69),
+    }
+    for pad_n, pad_p, w_n, w_p, count, column_n, column_p in pairs.values():
+        for model, pad, w, y, gate_y, column in (("nmos", pad_n, w_n, y_n, gate_n, column_n),
+                                                  ("pmos", pad_p, w_p, y_p, gate_p, column_p)):
+            place = transistor(cell, model, w, 0.13, origin + pad - 0.15, y, ng=count)
+            gates = spans(place)
+            reach = place["poly"][1] - 0.02 if model == "nmos" else place["poly"][0] + 0.02
+            box(cell, "poly", gates[0][0], reach, gates[-1][1], gate_y)
+            centre = sum(gates[0]) / 2
+            poly_contact(cell, centre, gate_y)
+            column += origin
+            box(cell, "m1", min(centre, column) - 0.13, gate_y - 0.08, max(centre, column) + 0.13, gate_y + 0.08)
+            via(cell, "via1", column, gate_y, below="tight", above=None)
+
+    # rails out to the rings
+    for pad in (0.00, 5.16, 5.67, 6.69, 7.71, 8.73):
+        box(cell, "m1", origin + pad - 0.08, 0.30, origin + pad + 0.08, y_n + 0.10)
+        box(cell, "m1", origin + pad - 0.08, y_p + 0.20, origin + pad + 0.08, 4.90)
+
+    # X and XF joined on Metal1 in each row
+    for left, right_n, right_p in ((2.04, 2.55, 2.61), (3.12, 4.59, 4.65)):
+        box(cell, "m1", origin + left, y_n + 0.02, origin + right_n, y_n + 0.18)
+        box(cell, "m1", origin + left, y_p, origin + right_p, y_p + 0.16)
+
+    # Metal2 columns
+    # (offset, bottom, top, Metal3 landings); pads get a via1 at each end
+    crossings = [(0.51, ["QLEB"]), (1.53, ["SO"]), (2.04, ["X"]), (3.12, []), (6.18, ["Y"]),
+                 (7.20, ["Q"]), (8.22, ["Q"])]
+    for offset, nets in crossings:
+        x = origin + offset
+        for y in (y_n + 0.15, y_p + 0.15):
+            via(cell, "via1", x, y, along_x=False, below="square")
+        box(cell, "m2", x - 0.105, y_n + 0.005, x + 0.105, y_p + 0.295)
+        for net in nets:
+            via(cell, "via2", x, tracks[net], below=None)
+    columns = [(0.00, gate_n, gate_p, ["QLE"]), (5.16, gate_n, gate_p, ["Y"]),
+               (5.67, gate_n, gate_p, ["X"]), (6.69, gate_n, gate_p, ["Y"]),
+               (1.02, 1.26, tracks["QLE"], ["QLE"]), (1.02, tracks["QLEB"], 3.60, ["QLEB"]),
+               (3.63, gate_n, tracks["QLEB"], ["QLEB"]), (4.14, tracks["QLE"], gate_p, ["QLE"])]
+    for offset, bottom, top, nets in columns:
+        x = origin + offset
+        box(cell, "m2", x - 0.105, bottom - 0.145, x + 0.105, top + 0.145)
+        for net in nets:
+            via(cell, "via2", x, tracks[net], below=None)
+
+    # Metal3 tracks
+    for net, left, right in (("X", 2.04, 5.67), ("Y", 5.16, 6.69), ("QLEB", 0.51, 3.63),
+                             ("SO", 1.53, STRAPS["SO"] - origin), ("Q", 7.20, 8.22)):
+        box(cell, "m3", origin + left - 0.145, tracks[net] - 0.105, origin + right + 0.145, tracks[net] + 0.105)
+
+    # rings, lines and straps
+    left, right = origin - 0.85, origin + 9.58
+    ring(cell, "p", left, 0.20, right, 2.15)
+    ring(cell, "n", left, 2.63, right, 5.00)
+    box(cell, "nwell", left - 0.24, 2.39, right + 0.24, 5.24)
+    ring_tie(cell, (8.40, 11.00, 13.00, 16.40), 0.35)
+    ring_tie(cell, (8.40, 11.00, 13.00, 16.40), 4.85)
+    line(cell, "VSS", 0.20, 0.48)
+    line(cell, "QLE", tracks["QLE"] - 0.105, tracks["QLE"] + 0.105)
+    line(cell, "VDD", 4.70, 5.00)
+    strap(cell, "VSS", height, [0.34])
+    strap(cell, "SO", height, [tracks["SO"]])
+    strap(cell, "Q", height, [tracks["Q"]])
+    strap(cell, "VDD", height, [4.85])
+    return cell
+
+
 # SLICE
 # From the bottom: sense amplifier, write driver, precharge and mux leg, then the
 # sixteen tiles. Row r sits in n-well r/2 and p-region (r+1)/2, and extra p+ strips
@@ -678,7 +769,7 @@ def report(tile, slice_cell):
 
 def main():
     os.makedirs(OUT, exist_ok=True)
-    blocks = [draw_wdrv()]
+    blocks = [draw_wdrv(), draw_dout()]
     for cell in [draw_cell()] + blocks:
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
