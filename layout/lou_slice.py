@@ -568,6 +568,12 @@ def strap(cell, net, height, taps=()):
         via(cell, "via3", x, y, below="tight", above=None)
 
 
+def spans(place):
+    """Each finger's gate span once, left to right: the PMOS PCell draws its first
+    finger's poly twice."""
+    return sorted(set(place["gates"]))
+
+
 def ring_tie(cell, xs, y, top="m3"):
     """Stacks from a ring's Metal1 up to the supply line over it."""
     for x in xs:
@@ -882,6 +888,198 @@ def draw_sa():
     return cell
 
 
+# WRITE DRIVER
+# Both pull-down stacks share one diffusion round a middle VSS column at 9.40, each
+# device folded in two, with the data lines on the inner columns. The keepers share
+# their VDD column above it and cross on Metal1 by point symmetry, so DL and DLB see
+# the same wiring. The data inverter sits left of the rows, beside the D strap.
+
+def draw_wdrv():
+    cell = layout.create_cell("lou_wdrv")
+    height = 5.74
+    gate_we, bottom_n, gate_top = 0.80, 1.09, 2.22     # NMOS gate rows and diffusion
+    gate_low, bottom_p, gate_high = 3.82, 4.09, 4.66   # PMOS gate rows and diffusion
+
+    # pull-down stacks
+    # VSS | XE0 | S0 | XN0 | DL | XN0 | S0 | XE0 | VSS | XE1 | S1 | XN1 | DLB | ... | VSS
+    pulls = transistor(cell, "nmos", 6.4, 0.13, 9.40 - 0.15 - 4 * 0.51, bottom_n, ng=8)
+    pads, gates = pulls["pads"], spans(pulls)
+    top_n = bottom_n + 0.80
+    for x in pads[0::4]:
+        box(cell, "m1", x - 0.08, top_n, x + 0.08, 2.60)
+    for left, right in (pads[1:4:2], pads[5:8:2]):
+        via(cell, "via1", left, 1.78, below="square")
+        via(cell, "via1", right, 1.78, below="square")
+        box(cell, "m2", left, 1.675, right, 1.885)
+
+    # write enable below the diffusion
+    for left, right in (gates[0], gates[3], gates[4], gates[7]):
+        poly_contact(cell, (left + right) / 2, gate_we)
+    box(cell, "m1", sum(gates[0]) / 2 - 0.13, gate_we - 0.08, sum(gates[7]) / 2 + 0.13, gate_we + 0.08)
+    via(cell, "via1", 9.40, gate_we, above="land")
+    via(cell, "via2", 9.40, gate_we, below=None, above=None)
+
+    # DB and D above the diffusion, each on the finger pair round its data line
+    for pair, net in ((gates[1:3], "DB"), (gates[5:7], "D")):
+        centre = (pair[0][0] + pair[1][1]) / 2
+        box(cell, "poly", pair[0][0], top_n + 0.16, pair[1][1], gate_top + 0.15)
+        poly_contact(cell, centre, gate_top)
+        if net == "D":
+            via(cell, "via1", centre, gate_top, below="square", above="long")
+            via(cell, "via2", centre, gate_top, below=None, above=None)
+        else:
+            via(cell, "via1", centre, gate_top, below="square")
+
+    # data lines down to their straps
+    for column, line_x in ((pads[2], STRAPS["DL"]), (pads[6], STRAPS["DLB"])):
+        via(cell, "via1", column, 1.30, below="square")
+        box(cell, "m2", min(column, line_x) - 0.145, 1.195, max(column, line_x) + 0.145, 1.405)
+        via(cell, "via2", line_x, 1.30, below=None, above="land")
+
+    # data inverter
+    inverter = transistor(cell, "nmos", 0.30, 0.13, 4.295, 1.59)
+    poly_contact(cell, sum(inverter["gate"]) / 2, 1.32)
+    box(cell, "m1", STRAPS["D"], 1.24, sum(inverter["gate"]) / 2 + 0.13, 1.40)
+    stack(cell, STRAPS["D"], 1.32, "m4", first="square")
+    box(cell, "m1", inverter["s"] - 0.08, 1.89, inverter["s"] + 0.08, 2.60)
+    via(cell, "via1", inverter["d"], 1.74, below="square")
+    upper = transistor(cell, "pmos", 0.60, 0.13, 4.295, bottom_p, ng=2)
+    box(cell, "poly", spans(upper)[0][0], gate_low - 0.15, spans(upper)[1][1], bottom_p - 0.12)
+    poly_contact(cell, upper["pads"][1], gate_low)
+    box(cell, "m1", STRAPS["D"], gate_low - 0.08, upper["pads"][1] + 0.13, gate_low + 0.08)
+    stack(cell, STRAPS["D"], gate_low, "m4", first="square")
+    for x in upper["pads"][0::2]:
+        box(cell, "m1", x - 0.08, bottom_p + 0.30, x + 0.08, 5.00)
+    via(cell, "via1", upper["pads"][1], bottom_p + 0.15, along_x=False, below="square")
+    box(cell, "m2", inverter["d"] - 0.10, 1.74, inverter["d"] + 0.10, bottom_p + 0.15)
+    box(cell, "m2", inverter["d"] - 0.10, gate_top - 0.105, 8.38 + 0.145, gate_top + 0.105)
+    box(cell, "m3", STRAPS["D"] - 0.145, gate_top - 0.105, pads[6] + 0.145, gate_top + 0.105)
+
+    # keepers
+    # DL | XK0 | VDD | XK1 | DLB, XK0's gate contact above and XK1's below
+    keepers = transistor(cell, "pmos", 0.60, 0.13, 9.40 - 0.15 - 0.51, bottom_p, ng=2)
+    dl, vdd, dlb = keepers["pads"]
+    left, right = (sum(span) / 2 for span in spans(keepers))
+    poly_contact(cell, left, gate_high)
+    box(cell, "m1", left - 0.13, gate_high - 0.08, dlb + 0.08, gate_high + 0.08)
+    box(cell, "m1", dlb - 0.08, bottom_p + 0.30, dlb + 0.08, gate_high)
+    poly_contact(cell, right, gate_low)
+    box(cell, "m1", dl - 0.08, gate_low - 0.08, right + 0.13, gate_low + 0.08)
+    box(cell, "m1", dl - 0.08, gate_low, dl + 0.08, bottom_p)
+    for x in (STRAPS["DL"], STRAPS["DLB"]):
+        stack(cell, x, bottom_p + 0.15, "m4", along_x=False, first="square")
+    via(cell, "via1", vdd, bottom_p + 0.15, along_x=False, below="square")
+    box(cell, "m2", vdd - 0.105, bottom_p + 0.15, vdd + 0.105, 5.04)
+    via(cell, "via2", vdd, 5.04, below="tight", above=None)
+
+    # rings, lines and straps
+    ring(cell, "p", 3.40, 0.20, 12.10, 2.78)
+    ring(cell, "n", 3.40, 3.26, 10.75, 5.19)
+    box(cell, "nwell", 3.16, 3.02, 10.99, 5.43)
+    ring_tie(cell, (4.60, 6.60, 8.00, 10.80), 0.35)
+    ring_tie(cell, (4.00, 6.50, 8.20, 10.40), 5.04)
+    line(cell, "VSS", 0.20, 0.48)
+    line(cell, "WE", gate_we - 0.105, gate_we + 0.105)
+    line(cell, "VDD", 4.89, 5.19)
+    strap(cell, "VSS", height, [0.34])
+    strap(cell, "D", height, [gate_top])
+    strap(cell, "DL", height, [1.30])
+    strap(cell, "DLB", height, [1.30])
+    strap(cell, "VDD", height, [5.04])
+    return cell
+
+
+# OUTPUT LATCH
+# One NMOS row in a p+ ring under one PMOS row in an n-well, each NMOS and PMOS pair
+# on the same pad columns. NMOS gates are contacted above their row and PMOS gates
+# below it. Each gate jogs on Metal1 to its own rail pad or to a free column, so nets
+# cross between the rows on Metal2 columns 0.51 um apart and meet on Metal3 tracks
+# between the rings. Rails leave the rows outward on Metal1 to their rings.
+
+def draw_dout():
+    cell = layout.create_cell("lou_dout")
+    height = 5.55
+    origin = 7.90
+    y_n, gate_n = 0.85, 1.55        # NMOS diffusion bottom and gate contacts
+    gate_p, y_p = 3.20, 3.50        # PMOS gate contacts and diffusion bottom
+    tracks = {"QLE": 1.80, "X": 2.22, "Y": 2.64, "QLEB": 3.06, "SO": 1.00, "Q": 1.00}
+
+    # devices
+    # pair: NMOS and PMOS left pad offsets, widths, fingers, gate columns
+    pairs = {
+        "enable": (0.00, 0.00, 0.30, 0.60, 1, 0.00, 0.00),
+        "input": (1.53, 1.53, 0.40, 0.60, 1, 1.02, 1.02),
+        "feedback": (2.55, 2.61, 0.20, 0.30, 1, 3.63, 4.14),
+        "keeper": (4.59, 4.65, 0.20, 0.30, 1, 5.16, 5.16),
+        "storage": (5.67, 5.67, 0.40, 0.80, 1, 5.67, 5.67),
+        "driver": (6.69, 6.69, 1.50, 3.00, 4, 6.69, 6.69),
+    }
+    for pad_n, pad_p, w_n, w_p, count, column_n, column_p in pairs.values():
+        for model, pad, w, y, gate_y, column in (("nmos", pad_n, w_n, y_n, gate_n, column_n),
+                                                  ("pmos", pad_p, w_p, y_p, gate_p, column_p)):
+            place = transistor(cell, model, w, 0.13, origin + pad - 0.15, y, ng=count)
+            gates = spans(place)
+            reach = place["poly"][1] - 0.02 if model == "nmos" else place["poly"][0] + 0.02
+            box(cell, "poly", gates[0][0], reach, gates[-1][1], gate_y)
+            centre = sum(gates[0]) / 2
+            poly_contact(cell, centre, gate_y)
+            column += origin
+            box(cell, "m1", min(centre, column) - 0.13, gate_y - 0.08, max(centre, column) + 0.13, gate_y + 0.08)
+            via(cell, "via1", column, gate_y, below="tight", above=None)
+
+    # rails out to the rings
+    for pad in (0.00, 5.16, 5.67, 6.69, 7.71, 8.73):
+        box(cell, "m1", origin + pad - 0.08, 0.30, origin + pad + 0.08, y_n + 0.10)
+        box(cell, "m1", origin + pad - 0.08, y_p + 0.20, origin + pad + 0.08, 4.90)
+
+    # X and XF joined on Metal1 in each row
+    for left, right_n, right_p in ((2.04, 2.55, 2.61), (3.12, 4.59, 4.65)):
+        box(cell, "m1", origin + left, y_n + 0.02, origin + right_n, y_n + 0.18)
+        box(cell, "m1", origin + left, y_p, origin + right_p, y_p + 0.16)
+
+    # Metal2 columns
+    # (offset, bottom, top, Metal3 landings); pads get a via1 at each end
+    crossings = [(0.51, ["QLEB"]), (1.53, ["SO"]), (2.04, ["X"]), (3.12, []), (6.18, ["Y"]),
+                 (7.20, ["Q"]), (8.22, ["Q"])]
+    for offset, nets in crossings:
+        x = origin + offset
+        for y in (y_n + 0.15, y_p + 0.15):
+            via(cell, "via1", x, y, along_x=False, below="square")
+        box(cell, "m2", x - 0.105, y_n + 0.005, x + 0.105, y_p + 0.295)
+        for net in nets:
+            via(cell, "via2", x, tracks[net], below=None)
+    columns = [(0.00, gate_n, gate_p, ["QLE"]), (5.16, gate_n, gate_p, ["Y"]),
+               (5.67, gate_n, gate_p, ["X"]), (6.69, gate_n, gate_p, ["Y"]),
+               (1.02, 1.26, tracks["QLE"], ["QLE"]), (1.02, tracks["QLEB"], 3.60, ["QLEB"]),
+               (3.63, gate_n, tracks["QLEB"], ["QLEB"]), (4.14, tracks["QLE"], gate_p, ["QLE"])]
+    for offset, bottom, top, nets in columns:
+        x = origin + offset
+        box(cell, "m2", x - 0.105, bottom - 0.145, x + 0.105, top + 0.145)
+        for net in nets:
+            via(cell, "via2", x, tracks[net], below=None)
+
+    # Metal3 tracks
+    for net, left, right in (("X", 2.04, 5.67), ("Y", 5.16, 6.69), ("QLEB", 0.51, 3.63),
+                             ("SO", 1.53, STRAPS["SO"] - origin), ("Q", 7.20, 8.22)):
+        box(cell, "m3", origin + left - 0.145, tracks[net] - 0.105, origin + right + 0.145, tracks[net] + 0.105)
+
+    # rings, lines and straps
+    left, right = origin - 0.85, origin + 9.58
+    ring(cell, "p", left, 0.20, right, 2.15)
+    ring(cell, "n", left, 2.63, right, 5.00)
+    box(cell, "nwell", left - 0.24, 2.39, right + 0.24, 5.24)
+    ring_tie(cell, (8.40, 11.00, 13.00, 16.40), 0.35)
+    ring_tie(cell, (8.40, 11.00, 13.00, 16.40), 4.85)
+    line(cell, "VSS", 0.20, 0.48)
+    line(cell, "QLE", tracks["QLE"] - 0.105, tracks["QLE"] + 0.105)
+    line(cell, "VDD", 4.70, 5.00)
+    strap(cell, "VSS", height, [0.34])
+    strap(cell, "SO", height, [tracks["SO"]])
+    strap(cell, "Q", height, [tracks["Q"]])
+    strap(cell, "VDD", height, [4.85])
+    return cell
+
+
 # SLICE
 # From the bottom: sense amplifier, write driver, precharge and mux leg, then the
 # sixteen tiles. Row r sits in n-well r/2 and p-region (r+1)/2, and extra p+ strips
@@ -992,14 +1190,15 @@ def main():
     os.makedirs(OUT, exist_ok=True)
     tile = draw_cell()
     column, height = draw_lou_pre()
-    print(f"lou_pre: {TILE_X[1] - TILE_X[0]:.2f} x {height:.2f} um")
-    for cell in (tile, column, draw_sa()):
+    blocks = [draw_wdrv(), draw_sa(), draw_dout()]
+    for cell in [tile, column] + blocks:
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
-        if cell.name == "lou_sa":
-            size = cell.dbbox()
-            print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
+    print(f"lou_pre: {TILE_X[1] - TILE_X[0]:.2f} x {height:.2f} um")
+    for cell in blocks:
+        size = cell.dbbox()
+        print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
 
 
 main()
