@@ -249,59 +249,7 @@ def draw_cell():
     return cell
 
 
-# PERIPHERY BLOCKS
-# Each block is an NMOS row in a p+ ring and a PMOS row in an n-well inside an n+
-# ring, with a channel of Metal3 tracks between them, one track a net. Every source,
-# drain and gate has its own column at 0.52 um pitch. NMOS columns rise on Metal2 to
-# their track and PMOS columns fall on Metal4, so the two rows never meet. Nets that
-# join blocks run on along their track to a Metal4 bus left of the rows.
-
-COLUMN = 0.52
-SPREAD = {"lou_sa": 0.80}   # wider columns, against coupling between the mirror's nodes
-TRACK = 0.42
-ROW_X = 5.30
-BUS = {"BL": 0.09, "VSS": 0.60, "VDD": 2.20, "BLB": 2.85, "DL": 3.35, "PCHB": 3.85,
-       "DLB": 4.35, "WE": 4.85}
-PORTS = ["BL", "BLB", "PCHB", "CS", "CSB", "DL", "DLB", "D", "WE", "SAE", "SO", "VDD", "VSS"]
-
-# Fingers left to right; NAME/k is one of k equal fingers, NAME~ has source and drain
-# exchanged, and a dummy copies one finger with every terminal on its rail. The input
-# pair and the mirror load are interdigitated ABBA, every finger in the same
-# orientation, with a dummy at each end. The precharge trios are drawn so that each
-# line of a pair lies beside a PCHB column as often as the other.
-ROWS = {
-    "lou_pre": {"n": ["XMN0", "XMN1"],
-                "p": ["XMP0", "XMP1", "XPC0", "XEQ~", "XPC1~"]},
-    "lou_wdrv": {"n": ["XN0/2", "XN0/2", "XE0/2", "XE0/2", "XE1/2", "XE1/2", "XN1/2",
-                       "XN1/2", "XIN"],
-                 "p": ["XK0", "XK1", "XIP"]},
-    "lou_dout": {"n": ["XEN", "XGN", "XFN", "XB0N", "XB1N", "XDN/2", "XDN/2"],
-                 "p": ["XEP", "XGP", "XFP", "XB0P", "XB1P", "XDP/2", "XDP/2"]},
-    "lou_sa": {"n": ["dummy XIN0/2", "XIN0/2", "XIN1/2", "XIN1/2", "XIN0/2", "dummy XIN0/2",
-                     "XTB", "XTW", "XWN", "XTL", "XN1", "XN2", "XSN"],
-               "p": ["XPC0", "XEQ~", "XPC1~", "dummy XMD/2", "XMD/2", "XMO/2", "XMO/2", "XMD/2",
-                     "dummy XMD/2", "XEO", "XP1", "XP2", "XRS", "XSP", "XWP"]},
-}
-
-# Tracks from the NMOS row up; None leaves a track free. The two lines of a pair lie
-# a free track apart, each between tracks that move alike, and PCHB and SAE sit next
-# to the PMOS row, so their short stubs run beside each line for the same length.
-TRACKS = {
-    "lou_pre": ["VSS", "CS", "DL", "BL", None, "BLB", "DLB", "CSB", "PCHB", "VDD"],
-    "lou_wdrv": ["VSS", "S0", "S1", "WE", "D", "DB", "DL", None, "DLB", "VDD"],
-    "lou_dout": ["VSS", "QLE", "QLEB", "SO", "X", "XF", "Y", "Q", "VDD"],
-    "lou_sa": ["VSS", "TBW", "TAIL", "DL", None, "DLB", "N1", "DIO", None, "OUTB", "SOB", "SO",
-               "WEB", "WE", "SAE", "PCHB", "VDD"],
-}
-
-
-def ports(name):
-    """The ports of the subcircuit in cells/NAME.sp."""
-    for line in open(os.path.join("cells", f"{name}.sp")):
-        if line.startswith(".subckt"):
-            return line.split()[2:]
-    raise ValueError(f"cells/{name}.sp has no .subckt line")
-
+# NETLIST SIZES
 
 def netlist(name):
     """The MOS devices of cells/NAME.sp: name to (drain, gate, source, model, w, l)."""
@@ -313,112 +261,6 @@ def netlist(name):
             found[words[0]] = (*words[1:4], words[5], float(sizes["w"].rstrip("u")),
                                float(sizes["l"].rstrip("u")))
     return found
-
-
-def fingers(name, row):
-    """Each finger of a row as (drain, gate, source, w, l), its sizes from the netlist."""
-    devices = netlist(name)
-    rail = "VSS" if row == "n" else "VDD"
-    share = {}
-    result = []
-    for entry in ROWS[name][row]:
-        dummy = entry.startswith("dummy ")
-        device, _, count = entry.split()[-1].rstrip("~").partition("/")
-        drain, gate, source, model, w, l = devices[device]
-        if entry.endswith("~"):
-            drain, source = source, drain
-        assert model == f"sg13_lv_{row}mos", entry
-        count = int(count or 1)
-        if dummy:
-            drain = gate = source = rail
-        else:
-            share[device] = share.get(device, 0) + 1 / count
-        result.append((drain, gate, source, round(w / count, 3), l))
-    mine = {device for device, values in devices.items() if values[3] == f"sg13_lv_{row}mos"}
-    assert set(share) == mine and all(abs(part - 1) < 1e-6 for part in share.values()), \
-        f"{name}: fingers do not add up to the netlist"
-    return result
-
-
-def draw_block(name, bus=True):
-    """Returns the block cell, its height, and each net's track as (y, left end). The
-    tracks of nets that join blocks reach the bus, where the slice lands its vias."""
-    cell = layout.create_cell(name)
-    rows = {row: fingers(name, row) for row in ("n", "p")}
-    nets = {net for row in rows.values() for finger in row for net in finger[:3]}
-    order = TRACKS[name]
-    assert nets | {"VSS", "VDD"} == set(order) - {None}, f"{name}: tracks against {sorted(nets)}"
-
-    # rows and channel
-    y_n = 0.66
-    width_n = max(max(w, 0.30) for _, _, _, w, _ in rows["n"])
-    gate_n = y_n + width_n + 0.29
-    track = {net: gate_n + 0.42 + TRACK * index for index, net in enumerate(order) if net}
-    y_p = track["VDD"] + 0.90
-    width_p = max(max(w, 0.30) for _, _, _, w, _ in rows["p"])
-    gate_p = y_p - 0.29
-
-    # devices and their columns
-    pitch = SPREAD.get(name, COLUMN)
-    columns = {net: [] for net in track}
-    right = ROW_X
-    for row, y, gate_y in (("n", y_n, gate_n), ("p", y_p, gate_p)):
-        x = ROW_X
-        for drain, gate, source, w, l in rows[row]:
-            place = transistor(cell, f"{row}mos", w, l, x, y)
-            centre = sum(place["gate"]) / 2
-            jog = centre - place["s"] < pitch or place["d"] - centre < pitch
-            gate_x = place["d"] + pitch if jog else centre
-            pad_y = y + max(w, 0.30) / 2
-
-            # gate contact toward the channel
-            if row == "n":
-                box(cell, "poly", place["gate"][0], place["poly"][1], place["gate"][1], gate_y)
-            else:
-                box(cell, "poly", place["gate"][0], gate_y, place["gate"][1], place["poly"][0])
-            poly_contact(cell, centre, gate_y)
-            if jog:
-                box(cell, "m1", centre - 0.13, gate_y - 0.08, gate_x, gate_y + 0.08)
-
-            # vias up to the column's metal
-            for net, column_x, column_y in ((source, place["s"], pad_y), (drain, place["d"], pad_y),
-                                            (gate, gate_x, gate_y)):
-                if row == "n":
-                    via(cell, "via1", column_x, column_y, along_x=(column_y == gate_y), below="square")
-                else:
-                    stack(cell, column_x, column_y, "m4", along_x=False, first="square")
-                columns[net].append((row, column_x, column_y))
-            x = max(place["d"], gate_x) + pitch - 0.15
-        right = max(right, x)
-
-    # rings
-    left, right = ROW_X - 0.60, right + 0.30
-    ring(cell, "p", left, y_n - 0.66, right, gate_n + 0.57)
-    ring(cell, "n", left, track["VDD"] - 0.15, right, y_p + width_p + 0.80)
-    box(cell, "nwell", left - 0.24, track["VDD"] - 0.39, right + 0.54, y_p + width_p + 1.04)
-    for net in ("VSS", "VDD"):
-        via(cell, "via1", left + 0.15, track[net], above="land")
-        via(cell, "via2", left + 0.15, track[net], below=None)
-        columns[net].append(("bus", left + 0.15, track[net]))
-
-    # tracks
-    for net, places in columns.items():
-        for row, column_x, column_y in places:
-            if row == "n":
-                box(cell, "m2", column_x - 0.145, column_y, column_x + 0.145, track[net])
-                via(cell, "via2", column_x, track[net])
-            elif row == "p":
-                box(cell, "m4", column_x - 0.145, track[net], column_x + 0.145, column_y)
-                via(cell, "via3", column_x, track[net])
-        xs = [column_x for _, column_x, _ in places]
-        if bus and net in BUS:
-            xs.append(BUS[net])
-        xs.append(max(xs[0] + 0.40, max(xs)))   # 0.69 um at least, for Metal3's area
-        box(cell, "m3", min(xs) - 0.145, track[net] - 0.105, max(xs) + 0.145, track[net] + 0.105)
-        if net in ports(name):
-            label(cell, "m3", net, min(xs), track[net])
-        track[net] = (track[net], min(xs))
-    return cell, y_p + width_p + 1.04, track
 
 
 def ring(cell, carrier, x1, y1, x2, y2):
@@ -1081,73 +923,101 @@ def draw_dout():
 
 
 # SLICE
-# From the bottom: sense amplifier, write driver, precharge and mux leg, then the
-# sixteen tiles. Row r sits in n-well r/2 and p-region (r+1)/2, and extra p+ strips
-# close the bottom and top p-regions. The tiles' VDD and VSS rails and their ring
-# strips reach the Metal4 bus here, so the lone tile keeps NW and PW apart.
+# Column 15 is the group's fourth column, mirrored in x as every odd column is. From
+# the bottom: amplifier and write driver across the group, the band of CS tracks, the
+# precharge and mux leg, then the sixteen tiles. Row r sits in n-well r/2 and
+# p-region (r+1)/2, and extra p+ strips close the bottom and top p-regions. Metal4
+# drops join what the blocks leave on Metal3 at different heights; VSS takes the
+# free Q position above the amplifier, since Q runs in the output latch alone.
 
-GAP = 1.20
+GAP = 0.60
 TILE_HEIGHT = TILE_Y[1] - TILE_Y[0]
 RING_VIAS = (-0.45, 3.30)
+MIRROR_X = 17.50                    # column 3's frame 13.80 to 18.40
+DROPS = {"WE": 14.60, "VSS": 15.60, "PCHB": 16.80}
+CS_TRACKS = [16.04 + 0.46 * index for index in range(8)]    # CS0 to CS3, then CSB0 to CSB3
+PRE_LINES = {"VSS": 0.34, "DL": 1.35, "DLB": 2.05, "VDD": 3.06, "PCHB": 5.725}
 
 
-def draw_slice(tile):
+def column_x(x):
+    return MIRROR_X - x
+
+
+def drop(cell, x, y1, y2, taps):
+    """Metal4 from y1 to y2 with a via3 at each y in taps; a tap at y1 gets its end cap."""
+    box(cell, "m4", x - 0.15, y1 - (0.145 if y1 in taps else 0.0), x + 0.15, y2)
+    for y in taps:
+        via(cell, "via3", x, y, below="tight", above=None)
+
+
+def draw_slice(tile, pre, wdrv, sa):
     cell = layout.create_cell("lou_slice")
-    y = 0.0
-    reach = {net: [] for net in BUS}
-    for name in ("lou_sa", "lou_wdrv", "lou_pre"):
-        block, height, track = draw_block(name)
-        cell.insert(pya.CellInstArray(block.cell_index(), pya.Trans(pya.Vector(0, um(y)))))
-        for net, (track_y, track_x) in track.items():
-            if net in BUS:
-                via(cell, "via3", BUS[net], y + track_y)
-                reach[net].append(y + track_y)
-            elif net in PORTS:
-                label(cell, "m3", net, track_x, y + track_y)
-        y += height + GAP
+    cell.insert(pya.CellInstArray(sa.cell_index(), pya.Trans()))
+    wdrv_y = sa.dbbox().top
+    cell.insert(pya.CellInstArray(wdrv.cell_index(), pya.Trans(pya.Vector(0, um(wdrv_y)))))
+    band_y = wdrv_y + wdrv.dbbox().top
+    pre_y = CS_TRACKS[-1] + 0.40
+    cell.insert(pya.CellInstArray(pre.cell_index(), pya.Trans(pya.Trans.M90, pya.Vector(um(MIRROR_X), um(pre_y)))))
+    base = pre_y + pre.dbbox().top + GAP
 
     # tiles
-    base = y + 0.60
+    vss_taps, vdd_taps = [], []
     for row in range(16):
         if row % 2 == 0:
             origin = base + row * TILE_HEIGHT - TILE_Y[0]
-            place = pya.Trans(pya.Vector(0, um(origin)))
+            place = pya.Trans(pya.Trans.M90, pya.Vector(um(MIRROR_X), um(origin)))
             local = lambda value: origin + value
         else:
             origin = base + (row + 1) * TILE_HEIGHT + TILE_Y[0]
-            place = pya.Trans(pya.Trans.M0, pya.Vector(0, um(origin)))
+            place = pya.Trans(pya.Trans.R180, pya.Vector(um(MIRROR_X), um(origin)))
             local = lambda value: origin - value
         cell.insert(pya.CellInstArray(tile.cell_index(), place))
-        label(cell, "m1", f"WL{row}", TILE_X[0] + 0.10, local(sum(WL_Y) / 2))
-        for net, rail in (("VSS", VSS_RAIL), ("VDD", VDD_RAIL)):
+        label(cell, "m1", f"WL{row}", column_x(TILE_X[0] + 0.10), local(sum(WL_Y) / 2))
+        for taps, rail in ((vss_taps, VSS_RAIL), (vdd_taps, VDD_RAIL)):
             rail_y = local(sum(rail) / 2)
-            via(cell, "via3", BUS[net], rail_y)
-            reach[net].append(rail_y)
+            taps.append(rail_y)
             for strip_x in RING_VIAS:
-                via(cell, "via1", strip_x, rail_y, along_x=False, above="long")
-                via(cell, "via2", strip_x, rail_y, along_x=False, below=None)
+                via(cell, "via1", column_x(strip_x), rail_y, along_x=False, above="long")
+                via(cell, "via2", column_x(strip_x), rail_y, along_x=False, below=None)
     top = base + 16 * TILE_HEIGHT
+    x1, x2 = column_x(EDGE_STRIPS[1][1]), column_x(EDGE_STRIPS[0][0])
     for strip_y in (base - 0.30, top):
-        tap(cell, "p", EDGE_STRIPS[0][0], strip_y, EDGE_STRIPS[1][1], strip_y + 0.30,
-            contacts=(EDGE_STRIPS[0][0] + 0.05, strip_y, EDGE_STRIPS[1][1] - 0.05, strip_y + 0.30))
-        box(cell, "m1", EDGE_STRIPS[0][0] + 0.07, strip_y + 0.07, EDGE_STRIPS[1][1] - 0.07, strip_y + 0.23)
+        tap(cell, "p", x1, strip_y, x2, strip_y + 0.30, contacts=(x1 + 0.05, strip_y, x2 - 0.05, strip_y + 0.30))
+        box(cell, "m1", x1 + 0.07, strip_y + 0.07, x2 - 0.07, strip_y + 0.23)
 
-    # bitlines down to the bus
+    # bitlines across the gap
     for net, x in (("BL", BL_X), ("BLB", BLB_X)):
-        turn = base - 0.90
-        box(cell, "m2", x - 0.10, turn, x + 0.10, base)
-        via(cell, "via2", x, turn, along_x=False, above="land")
-        via(cell, "via3", x, turn, along_x=False, below=None)
-        reach[net].append(turn)
+        box(cell, "m2", column_x(x) - 0.10, base - GAP - 0.05, column_x(x) + 0.10, base + 0.05)
+        label(cell, "m2", net, column_x(x), base - GAP / 2)
 
-    # bus and ports
-    # A bus that meets one track alone is drawn 0.72 um long for Metal4's area.
-    for net, places in reach.items():
-        x, low, high = BUS[net], min(places), max(places)
-        if high - low < 0.43:
-            high = low + 0.43
-        box(cell, "m4", x - 0.10, low - 0.145, x + 0.10, high + 0.145)
-        label(cell, "m4", net, x, low)
+    # column selects into the band
+    for net, x, track in (("CS", 1.01, CS_TRACKS[3]), ("CSB", 1.47, CS_TRACKS[7])):
+        box(cell, "m3", 0.0, track - 0.105, GROUP_WIDTH, track + 0.105)
+        box(cell, "m2", column_x(x) - 0.10, track - 0.10, column_x(x) + 0.10, pre_y + 0.05)
+        via(cell, "via2", column_x(x), track, below="tight", above=None)
+        label(cell, "m3", net, 1.0, track)
+
+    # data lines from the group's straps to the column's mux leg
+    for net in ("DL", "DLB"):
+        y = pre_y + PRE_LINES[net]
+        box(cell, "m3", STRAPS[net] - 0.24, y - 0.105, column_x(3.40) + 0.20, y + 0.105)
+        drop(cell, STRAPS[net], band_y, y + 0.145, [y])
+        label(cell, "m4", net, STRAPS[net], band_y - 1.0)
+
+    # supplies and control lines between blocks
+    sa_lines = {"WE": 3.67, "PCHB": 8.79}
+    drop(cell, DROPS["WE"], sa_lines["WE"], wdrv_y + 0.80 + 0.145, [sa_lines["WE"], wdrv_y + 0.80])
+    drop(cell, DROPS["PCHB"], sa_lines["PCHB"], pre_y + PRE_LINES["PCHB"] + 0.145,
+         [sa_lines["PCHB"], pre_y + PRE_LINES["PCHB"]])
+    drop(cell, DROPS["VSS"], wdrv_y + 0.34, vss_taps[-1] + 0.145,
+         [wdrv_y + 0.34, pre_y + PRE_LINES["VSS"]] + vss_taps)
+    drop(cell, STRAPS["VDD"], band_y, vdd_taps[-1] + 0.145, [pre_y + PRE_LINES["VDD"]] + vdd_taps)
+
+    # ports
+    for net, y in (("WE", sa_lines["WE"]), ("PCHB", sa_lines["PCHB"]), ("SAE", 3.22)):
+        label(cell, "m3", net, 1.0, y)
+    for net, y in (("VSS", 5.0), ("D", wdrv_y + 2.5), ("SO", 5.0), ("VDD", 5.0)):
+        label(cell, "m4", net, STRAPS[net], y)
     return cell
 
 
@@ -1191,7 +1061,8 @@ def main():
     tile = draw_cell()
     column, height = draw_lou_pre()
     blocks = [draw_wdrv(), draw_sa(), draw_dout()]
-    for cell in [tile, column] + blocks:
+    slice_cell = draw_slice(tile, column, blocks[0], blocks[1])
+    for cell in [tile, column] + blocks + [slice_cell]:
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
@@ -1199,6 +1070,7 @@ def main():
     for cell in blocks:
         size = cell.dbbox()
         print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
+    report(tile, slice_cell)
 
 
 main()
