@@ -12,18 +12,18 @@ XSLICE BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
 
 * WIRE LOADS
 * Bitlines of columns 0 to 2: the wire of the drawn column, from the extracted slice
-* (BL 24.3 fF, BLB 25.8 fF, summed over the net's capacitors in signoff extract of
+* (BL 17.5 fF, BLB 19.3 fF, summed over the net's capacitors in signoff extract of
 * lou_slice). Column 3's bitlines are drawn in the slice.
-CBL0 BL0 VSS 24.3f
-CBLB0 BLB0 VSS 25.8f
-CBL1 BL1 VSS 24.3f
-CBLB1 BLB1 VSS 25.8f
-CBL2 BL2 VSS 24.3f
-CBLB2 BLB2 VSS 25.8f
-* Data lines: 10 um across the group to the other three mux legs, 0.20 fF/um. The
-* 20 um down to the amplifier are drawn in the slice.
-CDL DL VSS 2f
-CDLB DLB VSS 2f
+CBL0 BL0 VSS 17.5f
+CBLB0 BLB0 VSS 19.3f
+CBL1 BL1 VSS 17.5f
+CBLB1 BLB1 VSS 19.3f
+CBL2 BL2 VSS 17.5f
+CBLB2 BLB2 VSS 19.3f
+* Data lines: the other three mux legs' Metal3, 2.2 fF each in the extracted lou_pre.
+* The line down to the amplifier is drawn in the slice.
+CDL DL VSS 6.6f
+CDLB DLB VSS 6.6f
 * Sense output: 15 um to the output latch, 0.20 fF/um, none of it in the slice
 CSO SO VSS 3f
 .ends lou_bit

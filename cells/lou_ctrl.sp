@@ -47,14 +47,14 @@ XWRPA WR CENL WRM NW sg13_lv_pmos w=0.80u l=0.13u
 XWRPB WRM WENL VDD NW sg13_lv_pmos w=0.80u l=0.13u
 
 * PRECHARGE
-* PCHB = !CENL & (CLK | C2) & !DONE4. A read ends with an early precharge once the
+* PCHB = !CENL & (CLK | C2) & !DND. A read ends with an early precharge once the
 * output latch has closed and SAE has fallen, which also stops the amplifiers' pre-bias.
 XPON ORB CLK POX PW sg13_lv_nmos w=0.80u l=0.13u
 XPON2 ORB C2 POX PW sg13_lv_nmos w=0.80u l=0.13u
-XPON3 POX DNB4 VSS PW sg13_lv_nmos w=1.20u l=0.13u
+XPON3 POX DND VSS PW sg13_lv_nmos w=1.20u l=0.13u
 XPOP ORB CLK POM NW sg13_lv_pmos w=1.20u l=0.13u
 XPOP2 POM C2 VDD NW sg13_lv_pmos w=1.20u l=0.13u
-XPOP3 ORB DNB4 VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XPOP3 ORB DND VDD NW sg13_lv_pmos w=0.60u l=0.13u
 XPAN PI CENL VSS PW sg13_lv_nmos w=0.60u l=0.13u
 XPAN2 PI ORB VSS PW sg13_lv_nmos w=0.60u l=0.13u
 XPAP PI CENL PAM NW sg13_lv_pmos w=1.80u l=0.13u
@@ -89,15 +89,15 @@ XWEIN WE WEI VSS PW sg13_lv_nmos w=1.20u l=0.13u
 XWEIP WE WEI VDD NW sg13_lv_pmos w=2.40u l=0.13u
 
 * SENSE ENABLE
-* SAE = RD & C1 & CH & DNB4, so SAE falls four gates after QLE at the read's end
+* SAE = RD & C1 & CH & DND, so SAE falls after QLE at the read's end
 XSEN SEI RD SEM1 PW sg13_lv_nmos w=1.60u l=0.13u
 XSEN2 SEM1 C1 SEM2 PW sg13_lv_nmos w=1.60u l=0.13u
 XSEN3 SEM2 CH SEM3 PW sg13_lv_nmos w=1.60u l=0.13u
-XSEN4 SEM3 DNB4 VSS PW sg13_lv_nmos w=1.60u l=0.13u
+XSEN4 SEM3 DND VSS PW sg13_lv_nmos w=1.60u l=0.13u
 XSEP SEI RD VDD NW sg13_lv_pmos w=0.80u l=0.13u
 XSEP2 SEI C1 VDD NW sg13_lv_pmos w=0.80u l=0.13u
 XSEP3 SEI CH VDD NW sg13_lv_pmos w=0.80u l=0.13u
-XSEP4 SEI DNB4 VDD NW sg13_lv_pmos w=0.80u l=0.13u
+XSEP4 SEI DND VDD NW sg13_lv_pmos w=0.80u l=0.13u
 XSEIN SAE SEI VSS PW sg13_lv_nmos w=1.50u l=0.13u
 XSEIP SAE SEI VDD NW sg13_lv_pmos w=3.00u l=0.13u
 
@@ -124,17 +124,13 @@ XQLIN QLE QLI VSS PW sg13_lv_nmos w=1.00u l=0.13u
 XQLIP QLE QLI VDD NW sg13_lv_pmos w=2.00u l=0.13u
 
 * READ END
-* K follows QLE by a delay that covers SO's latest resolution at ss. DONE latches K
-* until C3 falls, after SAE, WLEN and PCHB have taken the clock's own falling edge,
+* K follows QLE by two long inverters, which cover the output latch taking SO at ss.
+* DONE latches K until C3 falls, after SAE, WLEN and PCHB have taken the clock's own falling edge,
 * so the read's end never reopens them. DONE resets before the next rising edge.
 XKD1N K1 QLE VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XKD1P K1 QLE VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XKD2N K2 K1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XKD2P K2 K1 VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XKD3N K3 K2 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XKD3P K3 K2 VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XKD4N K K3 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XKD4P K K3 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XKD2N K K1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XKD2P K K1 VDD NW sg13_lv_pmos w=0.60u l=0.40u
 * DNB = !((K | DONE) & C3)
 XDLN DNB K DLM PW sg13_lv_nmos w=0.40u l=0.13u
 XDLN2 DNB DONE DLM PW sg13_lv_nmos w=0.40u l=0.13u
@@ -144,15 +140,11 @@ XDLP2 DNB K DLP NW sg13_lv_pmos w=0.80u l=0.13u
 XDLP3 DLP DONE VDD NW sg13_lv_pmos w=0.80u l=0.13u
 XDIN DONE DNB VSS PW sg13_lv_nmos w=0.30u l=0.13u
 XDIP DONE DNB VDD NW sg13_lv_pmos w=0.60u l=0.13u
-* DNB4 orders SAE and PCHB after QLE at the read's end
+* DND, two inverters after DNB, orders SAE and PCHB after QLE at the read's end
 XDD1N DN1 DNB VSS PW sg13_lv_nmos w=0.30u l=0.13u
 XDD1P DN1 DNB VDD NW sg13_lv_pmos w=0.60u l=0.13u
-XDD2N DN2 DN1 VSS PW sg13_lv_nmos w=0.30u l=0.13u
-XDD2P DN2 DN1 VDD NW sg13_lv_pmos w=0.60u l=0.13u
-XDD3N DN3 DN2 VSS PW sg13_lv_nmos w=0.30u l=0.13u
-XDD3P DN3 DN2 VDD NW sg13_lv_pmos w=0.60u l=0.13u
-XDD4N DNB4 DN3 VSS PW sg13_lv_nmos w=0.60u l=0.13u
-XDD4P DNB4 DN3 VDD NW sg13_lv_pmos w=1.20u l=0.13u
+XDD2N DND DN1 VSS PW sg13_lv_nmos w=0.60u l=0.13u
+XDD2P DND DN1 VDD NW sg13_lv_pmos w=1.20u l=0.13u
 * WOFF = SAE after three inverters, or DONE
 XWD1N WS1 SAE VSS PW sg13_lv_nmos w=0.30u l=0.13u
 XWD1P WS1 SAE VDD NW sg13_lv_pmos w=0.60u l=0.13u
