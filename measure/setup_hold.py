@@ -3,7 +3,9 @@
 All inputs (A5..A0, D3..D0, WEN and CEN) move together. For setup, every input
 change arrives a given time before the rising edge that takes it, and the change
 after the edge is far away; for hold, every change follows the previous rising
-edge by a given time. Times are 50 % points at the sources, and CLK and the
+edge by a given time. A third search moves CEN alone before the edge, with the other
+inputs settled early, because a late idle cycle among inputs that move together
+repeats the cycle before it and shows nothing. Times are 50 % points at the sources, and CLK and the
 inputs pass through the same kit buffer.
 """
 
@@ -56,9 +58,25 @@ def cycles():
     ]
 
 
+def cen_cycles():
+    # A late CEN rise turns the idle cycle into a write of OTHER, which the last read
+    # shows; a late CEN fall skips the read after it, whose Q then keeps WORD.
+    return [
+        Cycle("W", FIRST, WORD),
+        Cycle("W", SECOND, OTHER),
+        Cycle("R", FIRST, OTHER),
+        Cycle("N", FIRST, OTHER, wen=0),
+        Cycle("R", SECOND, WORD),
+        Cycle("R", FIRST, OTHER),
+    ]
+
+
+KINDS = ("setup", "hold", "cen_setup")
+
+
 def change_after_edge(kind, offset):
     """Input change after the previous rising edge, ns, for a setup or hold offset."""
-    if kind == "setup":
+    if kind in ("setup", "cen_setup"):
         return PERIOD_NS - offset
     if kind == "hold":
         return offset
@@ -106,11 +124,17 @@ class Runner:
     def passes(self, corner, kind, offset):
         name = f"{corner}_{kind}_{offset * 1000:+.0f}ps"
         folder = self.out / "probes" / name
-        timing.write_probe(folder, "setup_hold", cycles(), PERIOD_NS, change_after_edge(kind, offset))
+        if kind == "cen_setup":
+            sequence = cen_cycles()
+            timing.write_probe(folder, "setup_hold", sequence, PERIOD_NS, stimulus.HOLD_NS,
+                               {"cen": change_after_edge(kind, offset)})
+        else:
+            sequence = cycles()
+            timing.write_probe(folder, "setup_hold", sequence, PERIOD_NS, change_after_edge(kind, offset))
         with self.slots:
             found = timing.simulate("timing", corner, self.out / "runs" / name, {"probe": folder})
         figures = timing.one_point(found)
-        reads = sum(cycle.op == "R" for cycle in cycles())
+        reads = sum(cycle.op == "R" for cycle in sequence)
         good = (isinstance(figures, dict) and figures.get("bits_ok") == 4 * reads
                 and figures.get("hold_errors") == 0)
         with self.lock:
@@ -135,24 +159,26 @@ def render(results, command):
         "bit is right and no Q moves in a write or idle cycle. Times are at the sources, "
         "where CLK and the inputs pass through the same kit buffer.",
         "",
-        "| Corner | Setup (ns) | Last fail (ns) | Hold (ns) | Last fail (ns) |",
-        "|---|---|---|---|---|",
+        "| Corner | Setup (ns) | Last fail (ns) | Hold (ns) | Last fail (ns) | CEN setup alone (ns) | Last fail (ns) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for corner in CORNERS:
         cells = []
-        for kind in ("setup", "hold"):
+        for kind in KINDS:
             bounds = results.get((corner, kind))
             cells += [f"{bounds[1]:.3f}", f"{bounds[0]:.3f}"] if isinstance(bounds, tuple) else [str(bounds), "-"]
         lines.append(f"| {corner} | " + " | ".join(cells) + " |")
     lines.append("")
-    for kind in ("setup", "hold"):
+    for kind in KINDS:
         try:
             corner, value = worst({key: value for key, value in results.items() if isinstance(value, tuple)}, kind)
         except SearchError as error:
             lines.append(f"- {kind}: {error}")
             continue
-        status = "met" if value <= NEEDED_NS[kind] else "missed"
-        lines.append(f"- {kind.capitalize()} needed at most {NEEDED_NS[kind]:g} ns: {value:.3f} ns at {corner}, {status}.")
+        need = NEEDED_NS["setup" if kind == "cen_setup" else kind]
+        status = "met" if value <= need else "missed"
+        title = "CEN setup alone" if kind == "cen_setup" else kind.capitalize()
+        lines.append(f"- {title} needed at most {need:g} ns: {value:.3f} ns at {corner}, {status}.")
     return "\n".join(lines) + "\n"
 
 
@@ -164,7 +190,7 @@ def main(argv=None):
     parser.add_argument("--command", default="make setup-hold", help="the command named in the table")
     args = parser.parse_args(argv)
     runner = Runner(args.out, args.jobs)
-    searches = [(corner, kind) for corner in CORNERS for kind in ("setup", "hold")]
+    searches = [(corner, kind) for corner in CORNERS for kind in KINDS]
     results = {}
     with concurrent.futures.ThreadPoolExecutor(len(searches)) as pool:
         futures = {pool.submit(runner.search, *search): search for search in searches}

@@ -28,16 +28,18 @@ class ProbeError(Exception):
 
 # PROBE FOLDERS
 
-def write_probe(folder, name, cycles, period, hold):
-    """Deck, stimulus and cycle table of one probe; hold is the input change after the previous edge, ns."""
+def write_probe(folder, name, cycles, period, hold, pin_hold=None):
+    """Deck, stimulus and cycle table of one probe; hold is the input change after the
+    previous edge, ns, and pin_hold the change of some pins on their own."""
     # A change after the next edge (hold past the period) is how a negative setup is probed.
-    if not (period > 0 and math.isfinite(hold) and -period < hold < 2 * period
-            and stimulus.FIRST_EDGE_NS + hold > stimulus.EDGE_NS):
-        raise ProbeError(f"bad timing: period {period} ns, change {hold} ns after the edge")
+    for change in [hold, *(pin_hold or {}).values()]:
+        if not (period > 0 and math.isfinite(change) and -period < change < 2 * period
+                and stimulus.FIRST_EDGE_NS + change > stimulus.EDGE_NS):
+            raise ProbeError(f"bad timing: period {period} ns, change {change} ns after the edge")
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     stop = stimulus.stop_ns(cycles, period) + TAIL_NS
-    inc = stimulus.render_inc(name, cycles, period, hold)
+    inc = stimulus.render_inc(name, cycles, period, hold, pin_hold)
     inc += f".csparam stop_time={stop:g}n\n"
     (folder / "stim.inc").write_text(inc)
     (folder / "cycles.ops").write_text(stimulus.render_ops(name, cycles, period))

@@ -112,15 +112,17 @@ def test_a_run_that_failed_fails():
 
 
 def test_table_marks_the_failing_point():
-    results = {f"{period:g} {supply:g}": {"bits_ok": 40, "hold_errors": 0, "wordline_glitch_mv": 10}
-               for period in shmoo.PERIODS_NS for supply in shmoo.SUPPLIES_V}
-    results["6 1"] = {"bits_ok": 36, "hold_errors": 0, "wordline_glitch_mv": 10}
-    del results["12 1.4"]
-    grid = shmoo.grid(results, LIMITS)
-    assert not grid[(6, 1.0)] and not grid[(12, 1.4)] and grid[(7, 1.0)] and grid[(6, 1.1)]
+    results = {shmoo.key(corner, temp, period, supply): {"bits_ok": 40, "hold_errors": 0, "wordline_glitch_mv": 10}
+               for corner, temp in shmoo.CORNERS for period in shmoo.PERIODS_NS for supply in shmoo.SUPPLIES_V}
+    results[shmoo.key("tt", None, 2, 1.0)] = {"bits_ok": 36, "hold_errors": 0, "wordline_glitch_mv": 10}
+    del results[shmoo.key("ss", 125, 12, 1.4)]
+    grid = shmoo.grid(results, LIMITS, "tt", None)
+    assert not grid[(2, 1.0)] and grid[(3, 1.0)] and grid[(2, 1.1)]
+    assert not shmoo.grid(results, LIMITS, "ss", 125)[(12, 1.4)]
     table = shmoo.render(results, LIMITS, "make shmoo")
-    assert "| 1.0 V | fail | pass |" in table
-    assert "| 1.4 V | pass | pass | pass | pass | pass | pass | fail |" in table
+    assert "| 1.0 V | fail | pass | pass | pass | pass | pass | pass | pass | 3 ns |" in table
+    assert "| 1.4 V | pass | pass | pass | pass | pass | pass | pass | fail | none |" in table
+    assert "| ss_temp_125 | 12 ns | 1.4 V | - | - | - | run: not run |" in table
 
 
 # SETUP AND HOLD
@@ -174,12 +176,15 @@ def test_table_judges_the_architecture_numbers():
 
 # THE SETUP AND HOLD CYCLES AGAINST LATE AND EARLY INPUTS
 
-def behaviour(cycles, taken):
-    """Q after each cycle of a memory whose cycle i acts on the pins of cycle taken(i)."""
+def behaviour(cycles, taken, cen_taken=None):
+    """Q after each cycle of a memory whose cycle i acts on the pins of cycle taken(i),
+    and on CEN of cycle cen_taken(i) where that is given."""
     memory, q, trace = {}, None, []
     for index in range(len(cycles)):
         source = taken(index)
         pins = cycles[source].pins() if 0 <= source < len(cycles) else cycles[index].pins()
+        if cen_taken is not None:
+            pins = dict(pins, cen=cycles[cen_taken(index)].pins()["cen"])
         address = sum(pins[f"a{bit}"] << bit for bit in range(6))
         data = sum(pins[f"d{bit}"] << bit for bit in range(4))
         if not pins["cen"]:
@@ -211,6 +216,35 @@ def test_one_late_or_early_cycle_shows(shift, victim):
     cycles = setup_hold.cycles()
     trace = behaviour(cycles, lambda index: index + shift if index == victim else index)
     assert trace != stimulus.expected_q(cycles)
+
+
+def test_cen_cycles_read_back_in_order():
+    cycles = setup_hold.cen_cycles()
+    assert behaviour(cycles, lambda index: index) == stimulus.expected_q(cycles)
+
+
+@pytest.mark.parametrize("victim", [3, 4])
+def test_a_late_cen_alone_shows(victim):
+    # CEN's rise into the idle cycle and its fall out of it
+    cycles = setup_hold.cen_cycles()
+    trace = behaviour(cycles, lambda index: index, lambda index: index - 1 if index == victim else index)
+    assert trace != stimulus.expected_q(cycles)
+
+
+def test_cen_probe_moves_cen_alone(tmp_path):
+    cycles = setup_hold.cen_cycles()
+    timing.write_probe(tmp_path, "setup_hold", cycles, 10.0, 0.2, {"cen": 9.6})
+    text = (tmp_path / "stim.inc").read_text()
+    cen = text[text.index("VIN_CEN"):text.index("VIN_WEN")]
+    wen = text[text.index("VIN_WEN"):text.index("VIN_A0")]
+    # CEN rises 9.6 ns after the edge of cycle 2, the others 0.2 ns after it
+    assert "39.55n 0 39.65n {vdd}" in cen and "30.15n" not in cen
+    assert "30.15n {vdd} 30.25n 0" in wen
+
+
+def test_cen_probe_with_an_unknown_pin_fails(tmp_path):
+    with pytest.raises(ValueError):
+        timing.write_probe(tmp_path, "setup_hold", setup_hold.cen_cycles(), 10.0, 0.2, {"nokit": 9.6})
 
 
 def test_shmoo_boundary_from_the_longest_period():
