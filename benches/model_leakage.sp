@@ -38,7 +38,9 @@ XDOUT 0 0 dq s_dout 0 lou_dout
 
 .control
 save i(vlatch0) i(vlatch1) i(vctrl) i(vrow) i(vcoldec) i(vslice) i(vcolon) i(vcoloff) i(vdout)
-tran 100p 40n
+* Steps of at most 50 ps: at ff and 125 C a cell of the selected column, starting
+* between its states, stopped the run with a time step too small at 100 ps.
+tran 100p 40n 0 50p
 meas tran i_latch0 avg i(vlatch0) from=20n to=40n
 meas tran i_latch1 avg i(vlatch1) from=20n to=40n
 meas tran i_ctrl avg i(vctrl) from=20n to=40n

@@ -201,3 +201,38 @@ figures quoted are from the runs named in the README's results table.
      - Rows ``decode_bits`` and ``decode_select`` at tt and ss;
        ``tests/test_stimulus.py`` shows that every stuck address bit and every D
        swap fails the pattern.
+   * - W1
+     - The blocks did not fit as drawn: with a column for every source, drain and
+       gate, ``lou_pre`` needed about 8.7 um under a 4.60 um column and the
+       amplifier 24 to 32 um in an 18.40 um group.
+     - serious
+     - The periphery is drawn in a compact style (shared diffusion, folded devices):
+       ``lou_pre`` at 4.60 x 6.80 um, ``lou_wdrv``, ``lou_sa`` and ``lou_dout`` at
+       18.40 um, each by a function of the layout script with its own LVS. The
+       amplifier's DIO and OUTB couple by 0.45 fF (drawn-slice note). The array's
+       whole n-wells and the macro's size belong to the whole-macro drawing, which is
+       not built yet.
+     - ``signoff extract signoff/lou_slice.toml`` of each block and of the slice; the
+       kit's DRC on each block beside its mirror or copy (run by hand, drawn-slice
+       note); row ``sense_split`` at every corner with 30 samples.
+   * - W2
+     - Drawn bitlines of 18 to 26 fF against the 6 fF estimated would take the supply
+       current over 250 uA, and the access at ss was lost in the amplifier.
+     - serious
+     - The bitline and data-line estimates follow the extracted slice. The pre-bias
+       tail draws in reads only, the read ends once the output latch has taken SO,
+       and the compact amplifier took SAE to SO at ss and 125 C from 0.9 to 0.42 ns.
+       The two scratch runs and three attempts on the current are in the
+       supply-current note. The target of 200 uA at tt is missed and stands in
+       ``signoff/pending``.
+     - Rows ``supply_current``, ``supply_current_corners`` and ``access_slow_3ns``;
+       the stage times at ss and 125 C in the model table (``make model-table``).
+   * - W4
+     - An output latch inside the slice would change its devices, ports and ring
+       counts, and decks that add their own ``lou_dout`` would carry two.
+     - serious
+     - The slice keeps column 15, its precharge and mux leg, and the group's write
+       driver and amplifier. The output latch is drawn as a block of its own for the
+       group and stays outside ``lou_slice``.
+     - LVS of ``lou_slice`` against its unchanged schematic and 29 ports, and rows
+       ``ring_wells`` and ``ring_regions`` of ``signoff/lou_slice.toml``.

@@ -70,12 +70,12 @@ def waveforms(times, traces, title, path, window=None, marks=(), origin=0.0):
         axes.tick_params(labelsize=7)
         if len(values) > 1:
             axes.legend(fontsize=6, loc="right")
-    for time, text in marks:
-        panels[0].text((time - origin) * 1e9, 1.02, text, transform=panels[0].get_xaxis_transform(),
-                       fontsize=6, rotation=20, ha="left", va="bottom")
+    for row, (time, text) in enumerate(marks):
+        panels[0].text((time - origin) * 1e9 + 0.05, 0.55 - 0.3 * row, text,
+                       transform=panels[0].get_xaxis_transform(), fontsize=6, ha="left", va="center")
     if window is not None:
         panels[-1].set_xlim((window[0] - origin) * 1e9, (window[1] - origin) * 1e9)
-    panels[0].set_title(title, fontsize=9, pad=18 if marks else 6)
+    panels[0].set_title(title, fontsize=9)
     panels[-1].set_xlabel("Time from the rising edge (ns)" if origin else "Time (ns)")
     _save(figure, path)
 

@@ -4,14 +4,14 @@ Access time from the access bench of crossings/louram_curves.toml (slowest Q of 
 
 | Corner | Supply | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
-| tt | 1.08 V | 2.104 ns | 2.378 ns | 2.844 ns |
-| tt | 1.2 V | 1.727 ns | 1.992 ns | 2.434 ns |
-| tt | 1.32 V | 1.474 ns | 1.721 ns | 2.138 ns |
-| ss | 1.08 V | 2.528 ns | 2.841 ns | 3.330 ns |
-| ss | 1.2 V | 2.014 ns | 2.309 ns | 2.804 ns |
-| ss | 1.32 V | 1.691 ns | 1.967 ns | 2.431 ns |
+| tt | 1.08 V | 1.783 ns | 1.892 ns | 2.062 ns |
+| tt | 1.2 V | 1.428 ns | 1.553 ns | 1.743 ns |
+| tt | 1.32 V | 1.202 ns | 1.316 ns | 1.505 ns |
+| ss | 1.08 V | 2.168 ns | 2.279 ns | 2.460 ns |
+| ss | 1.2 V | 1.687 ns | 1.831 ns | 2.029 ns |
+| ss | 1.32 V | 1.381 ns | 1.526 ns | 1.748 ns |
 
-The read waveform is the bench waveform at the ss corner, the access bench's cycles with the read path's inner nodes saved; its access time is 2.528 ns.
+The read waveform is the bench waveform at the ss corner and 125 C, the access bench's cycles with the read path's inner nodes saved; its access time is 2.460 ns.
 
 The butterflies are the snm bench without mismatch.
 

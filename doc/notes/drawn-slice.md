@@ -1,8 +1,9 @@
 # Drawn slice and cell
 
-`layout/lou_slice.py` draws the 6T tile and the column slice from the kit's `nmos` and
-`pmos` PCells, with the sizes read from `cells/*.sp`. `make layout` writes
-`build/gds/lou_cell.gds` and `build/gds/lou_slice.gds` and prints the areas below.
+`layout/lou_slice.py` draws the 6T tile, the column and group periphery blocks and the
+column slice from the kit's `nmos` and `pmos` PCells, with the sizes read from
+`cells/*.sp`. `make layout` writes `build/gds/lou_cell.gds`, one GDS for each block and
+`build/gds/lou_slice.gds`, and prints the sizes below.
 
 ## Tile
 
@@ -29,70 +30,82 @@ reports 2.05 times for its guarded cell and 1.69 times for its whole SRAM, whose
 periphery grew less than its cell. Only one column of LOURAM is drawn, so we give no
 macro figure.
 
+## Periphery blocks
+
+The periphery is drawn in a compact style: fingers share diffusion, wide devices are
+folded, and each block is one NMOS row in a p+ ring under one PMOS row in an n-well in
+its own n+ ring. `lou_pre` fits the tile's 4.60 um column, and the group's blocks fit
+18.40 um with their Metal3 lines across the whole width and their Metal4 straps over
+the whole height (VSS 0.40, D 4.00, DL 8.90, DLB 9.90, SO 13.60, Q 15.60 and VDD
+18.00 um), so copies abut side by side. Each block has its own LVS
+(`signoff extract signoff/lou_slice.toml NAME`) and was checked with the kit's DRC
+alone and beside its mirror or its copy.
+
+| Block | Size | Notes |
+|---|---|---|
+| `lou_pre` | 4.60 x 6.80 um | precharge trio in one diffusion (XEQ at the precharge width, 0.50 um), mux leg below |
+| `lou_wdrv` | 18.40 x 5.74 um | pull-down stacks round one VSS column at 9.40 um, DL and DLB halves mirrored |
+| `lou_sa` | 18.40 x 9.90 um | pair and mirror ABBA on x = 9.40 um with dummies of their own, DIO on the axis and OUTB on both sides |
+| `lou_dout` | 18.40 x 5.55 um | output latch and driver, Q strap to the bottom edge |
+
+The ring ties of each block's netlist are taken from its drawn ring, with the
+resistance of a 0.3 um strip from the kit's n+ and p+ sheet and contact figures.
+
 ## Slice
 
-From the bottom, the slice stacks the sense amplifier, the write driver, the
-precharge and mux leg, and the 16 tiles. Each periphery block is an NMOS row in a p+
-ring and a PMOS row in an n-well inside an n+ ring, with a channel of Metal3 tracks
-between them. Every source, drain and gate has its own column, NMOS columns rise on
-Metal2 and PMOS columns fall on Metal4, so the two rows never cross. Nets that join
-blocks (VDD, VSS, BL, BLB, DL, DLB, PCHB) run on Metal4 buses left of the rows. The
-amplifier's input pair and mirror are interdigitated ABBA with a dummy at each end.
+The slice is column 15 of bit group 3. From the bottom it stacks the amplifier and
+the write driver across the group's 18.40 um, a band of eight column-select tracks,
+then column 15's precharge and mux leg and its 16 tiles, mirrored in x as every odd
+column is. The output latch sits beside it in the group and is not part of
+`lou_slice`, so the slice keeps its 128 devices and 29 ports. Metal4 drops join what
+the blocks leave on Metal3 at different heights (WE, PCHB, VSS, VDD), and Metal3
+bridges take DL and DLB from the group's straps to the column's mux leg.
 
-`make layout` gave a slice of 37.94 x 102.79 um with 145.9 um2 of ring strips.
-`signoff run signoff/lou_slice.toml` finds no DRC violation and matches 128 devices
-and 29 ports in LVS, and the own rule measurement gives 1.15 um for LU.b, no wide-metal
-violation and no open ring, with 11 n-wells and 12 p-regions (8 and 9 in the column,
-one of each in every periphery block).
+`make layout` gave a slice of 18.40 x 96.67 um with 115.9 um2 of ring strips.
+`signoff extract signoff/lou_slice.toml lou_slice` matches 160 devices, the kit's DRC
+finds no violation, and `python3 -m measure.layout_rules` gives 1.33 um for LU.b, no
+wide-metal violation and no open ring, with 11 n-wells and 12 p-regions.
 
 ## Extracted loads
 
 Capacitance of the slice's nets from `signoff extract signoff/lou_slice.toml
-lou_slice`, summed over every capacitor on the net, against the schematic's estimates
-that the slice replaces:
+lou_slice`, summed over every capacitor on the net:
 
-| Net | Extracted | Estimate removed |
+| Net | Compact slice | First drawing |
 |---|---|---|
-| BL, BLB | 24.3, 25.8 fF | 6 fF each (CBL3, CBLB3) |
-| DL, DLB | 21.6, 22.7 fF | 4 fF each (20 of the 30 um of CDL, CDLB) |
-| PCHB | 21.5 fF | none (the 60 um along the periphery stays) |
-| SAE, SO | 4.7, 3.6 fF | none |
-| DIO, OUTB (inside the amplifier) | 12.5, 9.9 fF | none |
+| BL, BLB | 17.5, 19.3 fF | 24.3, 25.8 fF |
+| DL, DLB | 8.2, 8.6 fF | 21.6, 22.7 fF |
+| PCHB | 9.8 fF | 21.5 fF |
+| SAE, SO | 6.9, 2.2 fF | 4.7, 3.6 fF |
+| DIO, OUTB (inside the amplifier) | 3.3, 5.2 fF | 12.5, 9.9 fF |
+| DIO to OUTB | 0.45 fF | 3.9 fF |
 
-The bitlines are long because the tile is tall: 16 tiles make a 69 um column, against
-the 30 um of the estimate.
+The data lines are inside the plan's 12 fF. In the whole macro each line also runs
+past the other three mux legs of its group, 2.2 fF each in the extracted `lou_pre`,
+which `lou_bit` adds as 6.6 fF.
 
-## Failures on the first extraction
+## Failures of the first drawing
 
-- Access at ss, 1.08 V, 125 C rose from 2.28 ns on the schematic to 3.77 ns
-  (`signoff sim signoff/louram.toml access --corner ss`). A probe of that run showed a
-  split at SAE of 103 mV in reads of a 1 against 218 mV in reads of a 0. PCHB's track
-  lay beside DLB's, so the end of precharge kicked DLB 50 mV higher than DL, and the
-  data-line tracks ran from a bus 6 um left of the rows (43 fF a line). SO carried
-  16 fF of track. Fix: the buses are kept for nets that join blocks, the two lines of a
-  pair lie a free track apart, PCHB and SAE sit next to the PMOS row so their stubs
-  run beside both lines for the same length, and the precharge trios are drawn so that
-  each line of a pair lies beside a PCHB column as often as the other. The data lines
-  fell to 22 fF, SO to 4 fF, and access to 3.19 ns.
-- Inside the amplifier DIO and OUTB coupled by 6.4 fF. A free track between them and
-  0.80 um columns in the amplifier brought it to 3.5 fF, and SAE to SO at ss, 125 C
-  from 1.23 ns to 1.08 ns in the slice bench. Columns of 1.04 um gained nothing more.
-- The supply current at tt rose from 219.5 uA to 255 to 259 uA, over the 250 uA limit
-  (`signoff sim signoff/louram.toml power --corner tt`). A DC run of `lou_sa` alone
-  showed 55 uA an amplifier with PCHB high and SAE low, in every access phase, writes
-  too, from the 0.30/1.0 pre-bias tail and the second stage it biases. Fix: the
-  pre-bias tail is 0.30/3.0, 22.5 uA an amplifier. The supply current fell to 229.7 uA,
-  and access at ss, 125 C rose to 3.32 ns.
-- Closing the wordline once QLE rises (a copy of `lou_ctrl` under a scratch
-  configuration) left the supply current at 261.5 uA. At tt the bitlines are fully
-  discharged before QLE, so the change was not kept.
+The first slice gave every source, drain and gate a column of its own, 37.94 um wide.
+
+- Access at ss, 1.08 V, 125 C rose from 2.28 ns on the schematic to 3.77 ns. PCHB's
+  track lay beside DLB's, so the end of precharge kicked DLB 50 mV above DL, and the
+  data lines ran 43 fF from a bus left of the rows. Fix: a free track between the two
+  lines of a pair and PCHB beside both for the same length (22 fF, 3.19 ns).
+- DIO and OUTB coupled by 6.4 fF. A free track and 0.80 um columns brought it to
+  3.5 fF. The compact amplifier, with DIO on the axis and OUTB on both sides, has
+  0.45 fF.
+- The supply current rose to 255 to 259 uA from a 0.30/1.0 pre-bias tail drawing
+  55 uA an amplifier in every phase. Fix: a weaker tail, then a tail gated by WE (see
+  the supply-current note).
 
 ## Access against the stretch row
 
-The stretch row asks for 3 ns at ss. The three attempts above (track order and
-buses, amplifier columns, pre-bias tail) give 3.32 ns at 125 C and 2.51 ns at -40 C
-(`signoff sim signoff/louram.toml access --corner ss`), so the row stays in
-`signoff/pending` with that figure. The binding 4 ns row is met.
+With the compact slice and the shorter read end, `signoff sim signoff/louram.toml
+access --corner ss` gave 2.17 ns at -40 C and 2.46 ns at 125 C, so the stretch row of
+3 ns is met. A probe of the 125 C run gave 1.36 ns from CLK to SAE, 0.42 ns from SAE
+to SO and 0.37 ns from QLE to Q. The first drawing gave 3.32 ns, with 0.9 to 1.4 ns
+from SAE to SO.
 
 ## The kit's deck and our rule measurement
 
@@ -105,6 +118,6 @@ is not:
 - An N+ strip whose far end lies 26 um from its only substrate tie: no LU.b
   violation. Our measurement gives 26 um.
 
-The slice has no line wide enough for M1.e and its N+ lies within 1.15 um of a tie,
+The slice has no line wide enough for M1.e and its N+ lies within 1.33 um of a tie,
 so neither case touches it. Both stand in `signoff/pending` as tool rows, with our
 rows as the check in their place.

@@ -1,0 +1,62 @@
+# Supply current
+
+The `power` bench alternates a write and a read at 100 MHz and averages the macro's
+current over cycles 2 to 11. Before the periphery was redrawn it gave 245.3 uA at tt
+(`signoff sim signoff/louram.toml power --corner tt`), against the specification's
+250 uA and our target of 200 uA, which leaves room for the drawn macro's budget of
+230 uA.
+
+## Bitline estimates
+
+Columns 0 to 2 of each group are schematic columns under wire estimates, and column 3
+is the drawn slice. Their bitline estimates were 6 fF, a quarter of the 24.3 and
+25.8 fF that the first drawn column showed. Two runs in a scratch copy of the project,
+with `signoff sim signoff/louram.toml power --corner tt` and the estimates of
+`lou_bit` set to 18 fF and then 25 fF, gave 248.3 and 258.5 uA. A third,
+`signoff sim signoff/louram.toml access --corner ss` with the slice's data lines cut
+to 12 fF, gave 3.32 ns at 125 C against 3.33 ns with the drawn 22 fF, so the access
+at ss was not lost in the data lines.
+
+The estimates now follow the rebuilt slice: 17.5 and 19.3 fF on BL and BLB, and
+6.6 fF on each data line for the other three mux legs (2.2 fF each in the extracted
+`lou_pre`).
+
+## Where the current goes
+
+We gave each block of `louram`, and each group of devices in `lou_ctrl`, a supply of
+its own through a 0 V source in a copy of the tt run's deck and integrated the
+current over the reads and the writes of the window. With the compact slice and the
+read end below, the charge per cycle is:
+
+| Block | Read (fC) | Write (fC) |
+|---|---|---|
+| control | 741 | 613 |
+| one bit group (four columns, amplifier, write driver) | 318 | 267 |
+| of which one schematic column | 27 | 30 |
+| row decoder | 105 | 57 |
+| column decoder | 82 | 0 |
+| twelve input latches | 155 | 45 |
+| four output latches | 112 | 0 |
+
+In the control, the PCHB buffer takes 162 fC a cycle, WLEN 116 fC, WE 135 fC in a
+write and SAE 117 fC in a read. The bitlines of every column swing fully in both
+kinds of cycle: at tt a cell discharges 19 fF in 0.75 ns, before SAE rises.
+
+## Attempts
+
+1. Shorter read end. K follows QLE by two long inverters instead of four, and DND,
+   which orders SAE and PCHB after QLE, is two inverters after DNB instead of four.
+   On the previous slice `power` at tt fell from 245.3 to 239.4 uA, access at ss and
+   125 C stayed at 2.59 ns, and `sequence` passed at tt, ss, ff, sf and fs. Kept.
+2. Wordline ended one inverter after SAE instead of three. `power` at tt gave
+   239.7 uA, no saving, because the bitlines have already swung fully by SAE at tt.
+   Not kept.
+3. Pre-bias tail stopped once SAE rises, by a NOR of WE and SAE on XTW's gate in
+   place of the WE inverter. On the schematics (`--schematic`) `power` at tt fell
+   from 185.8 to 181.8 uA. The amplifier is drawn without it, and the change was not
+   made.
+
+With the compact slice and attempt 1, `signoff sim signoff/louram.toml power` gave
+207.9 uA at tt, 181.2 uA at ss, 245.2 uA at ff, 183.4 uA at sf and 187.4 uA at fs.
+Every corner is inside 250 uA, so the project row `supply_current_corners` is met. The
+target of 200 uA at tt is missed by 8 uA and stands in `signoff/pending`.
