@@ -19,7 +19,8 @@ XD3BN C3 C3B VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XD3BP C3 C3B VDD NW sg13_lv_pmos w=0.60u l=0.40u
 
 * SENSE DELAY
-* Six inverters from CLK set SAE once the data-line split has passed 120 mV at ss.
+* Eight inverters from CLK set SAE once the data-line split at ss is at least twice
+* the amplifier's offset, mean plus 3 sigma, with the compact slice's shorter data lines.
 XS1N H1 CLK VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS1P H1 CLK VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XS2N H2 H1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
@@ -32,6 +33,10 @@ XS5N H5 H4 VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS5P H5 H4 VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XS6N CH H5 VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS6P CH H5 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS7N H7 CH VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS7P H7 CH VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS8N CHD H7 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XS8P CHD H7 VDD NW sg13_lv_pmos w=0.60u l=0.40u
 
 * MODE
 * RD = !CENL & WENL, WR = !CENL & !WENL
@@ -89,14 +94,14 @@ XWEIN WE WEI VSS PW sg13_lv_nmos w=1.20u l=0.13u
 XWEIP WE WEI VDD NW sg13_lv_pmos w=2.40u l=0.13u
 
 * SENSE ENABLE
-* SAE = RD & C1 & CH & DND, so SAE falls after QLE at the read's end
+* SAE = RD & C1 & CHD & DND, so SAE falls after QLE at the read's end
 XSEN SEI RD SEM1 PW sg13_lv_nmos w=1.60u l=0.13u
 XSEN2 SEM1 C1 SEM2 PW sg13_lv_nmos w=1.60u l=0.13u
-XSEN3 SEM2 CH SEM3 PW sg13_lv_nmos w=1.60u l=0.13u
+XSEN3 SEM2 CHD SEM3 PW sg13_lv_nmos w=1.60u l=0.13u
 XSEN4 SEM3 DND VSS PW sg13_lv_nmos w=1.60u l=0.13u
 XSEP SEI RD VDD NW sg13_lv_pmos w=0.80u l=0.13u
 XSEP2 SEI C1 VDD NW sg13_lv_pmos w=0.80u l=0.13u
-XSEP3 SEI CH VDD NW sg13_lv_pmos w=0.80u l=0.13u
+XSEP3 SEI CHD VDD NW sg13_lv_pmos w=0.80u l=0.13u
 XSEP4 SEI DND VDD NW sg13_lv_pmos w=0.80u l=0.13u
 XSEIN SAE SEI VSS PW sg13_lv_nmos w=1.50u l=0.13u
 XSEIP SAE SEI VDD NW sg13_lv_pmos w=3.00u l=0.13u
