@@ -15,7 +15,7 @@ view.set_config("text-visible", "false")
 
 box = view.active_cellview().cell.dbbox()
 if "rows" in globals():
-    box = pya.DBox(-1.2, box.top - int(rows) * 4.33 - 0.4, 4.0, box.top + 0.1)
+    box = pya.DBox(box.right - 4.9, box.top - int(rows) * 4.33 - 0.4, box.right + 0.3, box.top + 0.1)
 pixels = int(globals().get("width", "400"))
 view.zoom_box(box)
 view.save_image(png, pixels, int(pixels * box.height() / box.width()))
