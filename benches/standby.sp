@@ -4,7 +4,9 @@
 
 .control
 save i(vddm)
-tran 100p 100n
+* Steps of at most 50 ps: at ff and -40 C a kit buffer stopped the run with a time
+* step too small at 100 ps.
+tran 100p 100n 0 50p
 set wr_vecnames
 set wr_singlescale
 wrdata supply.txt i(vddm)

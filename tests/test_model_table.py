@@ -58,7 +58,7 @@ def test_no_run_fails(tmp_path):
 
 def test_second_temperature_from_folder(tmp_path):
     write(tmp_path / "a", "ss", LOG)
-    write(tmp_path / "b", "ss_temp_125", LOG.replace("param_t_access_ns = 2.1991", "param_t_access_ns = 3.3"))
+    write(tmp_path / "b", "ss_temp_125.0", LOG.replace("param_t_access_ns = 2.1991", "param_t_access_ns = 3.3"))
     write(tmp_path / "c", "ff_temp_-40", LOG)
     lines = model_table.render([tmp_path / "c", tmp_path / "b", tmp_path / "a"], "x").splitlines()
     rows = [line for line in lines if line.startswith("| ")][1:]
