@@ -12,10 +12,9 @@ XIN0 OUTB DLB TAIL PW sg13_lv_nmos w=2.00u l=0.50u
 XIN1 DIO DL TAIL PW sg13_lv_nmos w=2.00u l=0.50u
 * The pre-bias tail runs from the end of precharge, so DIO and OUTB already sit near
 * the mirror's operating point when SAE arrives. XTW stops it once WE rises, so it
-* draws only in reads, and a read ends with an early precharge. 0.60/0.50 sets the
-* pair near its operating point before SAE, which is where the access is lost
-* at ss and 125 C.
-XTB TAIL PCHB TBW PW sg13_lv_nmos w=0.60u l=0.50u
+* draws only in reads, and a read ends with an early precharge. 0.30/1.00 keeps it
+* weak: 0.60/0.50 drew 21 uA more at tt and gained no access with the compact slice.
+XTB TAIL PCHB TBW PW sg13_lv_nmos w=0.30u l=1.00u
 XTW TBW WEB VSS PW sg13_lv_nmos w=0.60u l=0.13u
 XWN WEB WE VSS PW sg13_lv_nmos w=0.30u l=0.13u
 XWP WEB WE VDD NW sg13_lv_pmos w=0.60u l=0.13u

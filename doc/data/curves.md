@@ -4,14 +4,14 @@ Access time from the access bench of crossings/louram_curves.toml (slowest Q of 
 
 | Corner | Supply | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
-| tt | 1.08 V | 1.783 ns | 1.892 ns | 2.062 ns |
-| tt | 1.2 V | 1.428 ns | 1.553 ns | 1.743 ns |
-| tt | 1.32 V | 1.202 ns | 1.316 ns | 1.505 ns |
-| ss | 1.08 V | 2.168 ns | 2.279 ns | 2.460 ns |
-| ss | 1.2 V | 1.687 ns | 1.831 ns | 2.029 ns |
-| ss | 1.32 V | 1.381 ns | 1.526 ns | 1.748 ns |
+| tt | 1.08 V | 2.032 ns | 2.166 ns | 2.377 ns |
+| tt | 1.2 V | 1.632 ns | 1.784 ns | 2.023 ns |
+| tt | 1.32 V | 1.368 ns | 1.521 ns | 1.758 ns |
+| ss | 1.08 V | 2.420 ns | 2.599 ns | 2.817 ns |
+| ss | 1.2 V | 1.906 ns | 2.083 ns | 2.345 ns |
+| ss | 1.32 V | 1.581 ns | 1.756 ns | 2.021 ns |
 
-The read waveform is the bench waveform at the ss corner and 125 C, the access bench's cycles with the read path's inner nodes saved; its access time is 2.460 ns.
+The read waveform is the bench waveform at the ss corner and 125 C, the access bench's cycles with the read path's inner nodes saved; its access time is 2.817 ns.
 
 The butterflies are the snm bench without mismatch.
 
