@@ -99,13 +99,21 @@ The first slice gave every source, drain and gate a column of its own, 37.94 um 
   55 uA an amplifier in every phase. Fix: a weaker tail, then a tail gated by WE (see
   the supply-current note).
 
-## Access against the stretch row
+## Sense split and access
 
-With the compact slice and the shorter read end, `signoff sim signoff/louram.toml
-access --corner ss` gave 2.17 ns at -40 C and 2.46 ns at 125 C, so the stretch row of
-3 ns is met. A probe of the 125 C run gave 1.36 ns from CLK to SAE, 0.42 ns from SAE
-to SO and 0.37 ns from QLE to Q. The first drawing gave 3.32 ns, with 0.9 to 1.4 ns
-from SAE to SO.
+The compact slice's shorter data lines gave a smaller split at SAE. At ss, over 30
+samples, `signoff sim signoff/louram.toml sense --corner ss --samples 30` gave a
+split of 107 to 161 mV against an amplifier offset of 2 to 70 mV (sigma 18 mV), so
+`sense_split` rose to 0.71 against its 0.5. The offset was much the same with the
+output mirror at 0.60/0.60 or the pre-bias tail at 0.30/1.00 (13 to 17 mV sigma on the
+schematics), so we lengthened the sense delay from six inverters to eight. The split
+became 224 to 270 mV and `sense_split` 0.39, and with the pre-bias tail back at
+0.30/1.00 (supply-current note) 244 to 297 mV and 0.29.
+
+`signoff sim signoff/louram.toml access --corner ss` then gave 2.42 ns at -40 C and
+2.81 ns at 125 C, so the stretch row of 3 ns is met. Before the longer delay the
+compact slice gave 2.46 ns, with 1.36 ns from CLK to SAE, 0.42 ns from SAE to SO and
+0.37 ns from QLE to Q in a probe of the 125 C run. The first drawing gave 3.32 ns.
 
 ## The kit's deck and our rule measurement
 

@@ -40,7 +40,8 @@ read end below, the charge per cycle is:
 
 In the control, the PCHB buffer takes 162 fC a cycle, WLEN 116 fC, WE 135 fC in a
 write and SAE 117 fC in a read. The bitlines of every column swing fully in both
-kinds of cycle: at tt a cell discharges 19 fF in 0.75 ns, before SAE rises.
+kinds of cycle. In a probe of the tt run on the first drawing, the read's bitline
+was already below 0.4 V when SAE rose.
 
 ## Attempts
 
@@ -55,8 +56,14 @@ kinds of cycle: at tt a cell discharges 19 fF in 0.75 ns, before SAE rises.
    place of the WE inverter. On the schematics (`--schematic`) `power` at tt fell
    from 185.8 to 181.8 uA. The amplifier is drawn without it, and the change was not
    made.
+4. Pre-bias tail back to 0.30/1.00 from 0.60/0.50. The stronger tail had been
+   chosen for the access at ss and 125 C on the first drawing. The compact slice
+   with attempt 1 gave 207.9 uA at tt and 245.2 uA at ff. With the eight-inverter
+   sense delay of the sense-split fix, `power` gave
+   213.1 uA at tt and 252.0 uA at ff with the strong tail, over the 250 uA of
+   `supply_current_corners`, and 191.6 and 225.1 uA with the weak one. Access at ss
+   stayed at 2.82 and 2.42 ns (125 and -40 C), and `sense_split` at ss over 30
+   samples went from 0.39 to 0.29. Kept.
 
-With the compact slice and attempt 1, `signoff sim signoff/louram.toml power` gave
-207.9 uA at tt, 181.2 uA at ss, 245.2 uA at ff, 183.4 uA at sf and 187.4 uA at fs.
-Every corner is inside 250 uA, so the project row `supply_current_corners` is met. The
-target of 200 uA at tt is missed by 8 uA and stands in `signoff/pending`.
+The figures at every corner are those of the CI run in the README. At tt the supply
+current is inside the 200 uA target.
