@@ -10,8 +10,8 @@ import tomllib
 from measure import stimulus, timing
 
 ROOT = timing.ROOT
-PERIODS_NS = [2, 3, 4, 6, 8, 12]
-SUPPLIES_V = [0.8, 0.9, 1.0, 1.2, 1.4]
+PERIODS_NS = [2, 3, 4, 6, 10]
+SUPPLIES_V = [0.8, 1.0, 1.2, 1.4]
 # corner and temperature (None keeps the corner's own)
 CORNERS = [("tt", None), ("ss", 125)]
 ROWS = ["sequence_bits", "sequence_hold", "sequence_glitch"]

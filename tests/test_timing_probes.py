@@ -115,15 +115,15 @@ def test_table_marks_the_failing_point():
     results = {shmoo.key(corner, temp, period, supply): {"bits_ok": 40, "hold_errors": 0, "wordline_glitch_mv": 10}
                for corner, temp in shmoo.CORNERS for period in shmoo.PERIODS_NS for supply in shmoo.SUPPLIES_V}
     results[shmoo.key("tt", None, 2, 1.0)] = {"bits_ok": 36, "hold_errors": 0, "wordline_glitch_mv": 10}
-    del results[shmoo.key("ss", 125, 12, 1.4)]
+    del results[shmoo.key("ss", 125, 10, 1.4)]
     grid = shmoo.grid(results, LIMITS, "tt", None)
     assert not grid[(2, 1.0)] and grid[(3, 1.0)] and grid[(2, 1.2)]
-    assert not shmoo.grid(results, LIMITS, "ss", 125)[(12, 1.4)]
+    assert not shmoo.grid(results, LIMITS, "ss", 125)[(10, 1.4)]
     table = shmoo.render(results, LIMITS, "make shmoo")
     others = len(shmoo.PERIODS_NS) - 1
     assert "| 1.0 V | fail | " + "pass | " * others + "3 ns |" in table
     assert "| 1.4 V | " + "pass | " * others + "fail | none |" in table
-    assert "| ss_temp_125 | 12 ns | 1.4 V | - | - | - | run: not run |" in table
+    assert "| ss_temp_125 | 10 ns | 1.4 V | - | - | - | run: not run |" in table
 
 
 # SETUP AND HOLD
@@ -255,11 +255,11 @@ def test_shmoo_boundary_from_the_longest_period():
                for period in shmoo.PERIODS_NS for supply in shmoo.SUPPLIES_V}
     for period in (2, 3):
         results[shmoo.key("tt", None, period, 1.2)] = bad
-    results[shmoo.key("tt", None, 8, 0.9)] = bad
-    results[shmoo.key("tt", None, 12, 0.8)] = "no run folder"
+    results[shmoo.key("tt", None, 6, 1.0)] = bad
+    results[shmoo.key("tt", None, 10, 0.8)] = "no run folder"
     edges = shmoo.boundary(results, limits, "tt", None)
     assert edges[1.2] == 4
-    assert edges[0.9] == 12
+    assert edges[1.0] == 10
     assert edges[0.8] is None
     assert edges[1.4] == 2
     assert shmoo.boundary(results, limits, "ss", 125)[1.2] is None
