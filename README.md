@@ -9,11 +9,13 @@ mirrored so that facing wells share one ring: a column of 16 cells has 8 n-wells
 9 p-regions, 17 rings instead of 32.
 
 Every block is a hand-written SPICE subcircuit of sg13_lv devices in `cells/`, with
-its well ties modelled through the kit's `ntap1` and `ptap1`. One column slice (the
-16 cells of column 3 in a bit group with their precharge, mux leg, write driver and
-sense amplifier) and the cell are drawn by `layout/lou_slice.py` from the kit's
-PCells, and the extracted slice stands in column 3 of all four bit groups, so column
-15, the far end of every wordline, is drawn.
+its well ties modelled through the kit's `ntap1` and `ptap1`. The cell and the
+column's and bit group's periphery blocks (precharge and mux leg, write driver, sense
+amplifier, output latch) are drawn at their pitch by `layout/lou_slice.py` from the
+kit's PCells, and one column slice (the 16 cells of column 3 in a bit group with
+their precharge, mux leg, write driver and sense amplifier) is assembled from them.
+The extracted slice stands in column 3 of all four bit groups, so column 15, the far
+end of every wordline, is drawn.
 
 ```
              CLK  CEN WEN  A[5:0]  D[3:0]
@@ -49,17 +51,20 @@ PCells, and the extracted slice stands in column 3 of all four bit groups, so co
 
 ## Layout
 
-![The drawn slice: the 16 tiles on top, then the precharge and mux leg, the write driver and the sense amplifier](doc/images/lou_slice.png)
+![The drawn slice: the 16 tiles of column 15 on top, then its precharge and mux leg, the column-select band, the write driver and the sense amplifier across the bit group](doc/images/lou_slice.png)
 ![Four mirrored tiles: n-wells inside n+ rings, p-regions inside p+ rings](doc/images/lou_tiles.png)
 
-`make layout` draws the tile and the slice and prints their areas; `make pictures`
-renders the two images above from the GDS. The tile is 4.60 x 4.33 um, 1.88 times the
-3.22 x 3.29 um that the same tile would take without its strips, and the column of
-16 tiles is 1.90 times its unringed area. Design Techniques for the Prevention of
-Radiation-Induced Latch-Up in Bulk CMOS Processes (chapter IV, section D) reports
-2.05 times for its guarded cell and 1.69 times for its whole SRAM. The slice is
-37.94 x 102.79 um with 145.9 um2 of ring strips. The drawn-slice note has the method,
-the extracted loads and the failures met on the way.
+`make layout` draws the tile, the blocks and the slice and prints their sizes;
+`make pictures` renders the two images above from the GDS. The tile is 4.60 x 4.33 um,
+1.88 times the 3.22 x 3.29 um that the same tile would take without its strips, and
+the column of 16 tiles is 1.90 times its unringed area. Design Techniques for the
+Prevention of Radiation-Induced Latch-Up in Bulk CMOS Processes (chapter IV, section D)
+reports 2.05 times for its guarded cell and 1.69 times for its whole SRAM. The
+precharge and mux leg fits the tile's 4.60 um column (4.60 x 6.80 um), and the write
+driver, amplifier and output latch the bit group's 18.40 um (5.74, 9.90 and 5.55 um
+high). The slice is 18.40 x 96.67 um with 115.9 um2 of ring strips, and its data lines
+carry 8.2 and 8.6 fF extracted against the plan's 12 fF. The drawn-slice note has the
+method, the extracted loads and the failures met on the way.
 
 `signoff/lou_slice.toml` checks the slice, its three periphery blocks and the output
 latch (DRC, LVS, extraction), runs a write and read of row 15 through the slice's own

@@ -4,14 +4,14 @@ Access time from the access bench of crossings/louram_curves.toml (slowest Q of 
 
 | Corner | Supply | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
-| tt | 1.08 V | 2.032 ns | 2.166 ns | 2.377 ns |
-| tt | 1.2 V | 1.632 ns | 1.784 ns | 2.023 ns |
-| tt | 1.32 V | 1.368 ns | 1.521 ns | 1.758 ns |
-| ss | 1.08 V | 2.420 ns | 2.599 ns | 2.817 ns |
-| ss | 1.2 V | 1.906 ns | 2.083 ns | 2.345 ns |
-| ss | 1.32 V | 1.581 ns | 1.756 ns | 2.021 ns |
+| tt | 1.08 V | 2.030 ns | 2.161 ns | 2.378 ns |
+| tt | 1.2 V | 1.629 ns | 1.780 ns | 2.028 ns |
+| tt | 1.32 V | 1.363 ns | 1.517 ns | 1.769 ns |
+| ss | 1.08 V | 2.416 ns | 2.595 ns | 2.814 ns |
+| ss | 1.2 V | 1.902 ns | 2.077 ns | 2.345 ns |
+| ss | 1.32 V | 1.578 ns | 1.753 ns | 2.025 ns |
 
-The read waveform is the bench waveform at the ss corner and 125 C, the access bench's cycles with the read path's inner nodes saved; its access time is 2.817 ns.
+The read waveform is the bench waveform at the ss corner and 125 C, the access bench's cycles with the read path's inner nodes saved; its access time is 2.814 ns.
 
 The butterflies are the snm bench without mismatch.
 
