@@ -39,7 +39,7 @@ Q         == previous ===========X===== read data ========================
                    |<-------------------- tCYC -------------------->|
 ```
 
-The setup and hold figures come from a bisection to 23 ps on the transistors with every address, data, WEN and CEN input moving together (generated table `doc/data/setup_hold.md`). A negative setup means that an input may still change 16 ps after the clock edge at the pins, because the input latches close one gate after CLK rises. The hold is taken after the rising edge.
+The setup and hold figures come from a bisection to 23 ps on the transistors with every address, data, WEN and CEN input moving together, and a third bisection that moves CEN alone into and out of an idle cycle (generated table `doc/data/setup_hold.md`). A negative setup means that an input may still change 16 ps after the clock edge at the pins, because the input latches close one gate after CLK rises. The hold is taken after the rising edge.
 
 A cycle with CEN high does nothing and leaves Q as it was, and a write leaves Q unchanged. The inputs are latched at the rising edge, so they may change at any time outside the setup and hold window. At the falling edge the macro closes the output latch, ends the access and precharges, and only then reopens the input latches.
 
@@ -47,20 +47,24 @@ A cycle with CEN high does nothing and leaves Q as it was, and a write leaves Q 
 |---|---|---|---|---|
 | Clock period | tCYC | 10 ns (100 MHz) | every point from 6 to 12 ns passes at 1.0 to 1.4 V, tt | extracted slice, `make shmoo` |
 | Read access, slow corner | tACC | at most 4.0 ns | 3.33 ns at ss, 125 C; 2.53 ns at ss, -40 C | extracted slice, CI run, row `access_slow` |
-| Input setup | tS | 0.5 ns | -0.016 ns at ss and at ff | extracted slice, `make setup-hold` |
+| Input setup | tS | 0.5 ns | -0.016 ns at ss, -0.039 ns at ff; CEN alone -0.039 ns at both | extracted slice, `make setup-hold` |
 | Input hold | tH | 0.2 ns | 0.125 ns at ss, 0.078 ns at ff | extracted slice, `make setup-hold` |
 
 Access time at every corner, one read of address 63 from the precharged idle state, CLK at 50 % to the last Q at 50 %, Q loaded by a buf_4 input and 20 fF. The model's figure is the sum of the timing chain's stages from block runs, the macro's is the same read on the whole macro (`make model-table`, generated table `doc/data/model_parameters.md`):
 
-| Corner | Model (ns) | Macro (ns) | CLK to SAE (ns) | SAE to SO (ns) | SAE to QLE (ns) | Latch to Q (ns) |
-|---|---|---|---|---|---|---|
-| tt | 2.199 | 2.198 | 0.848 | 1.147 | 0.419 | 0.204 |
-| ss | 2.838 | 2.835 | 1.075 | 1.439 | 0.608 | 0.325 |
-| ff | 1.993 | 1.998 | 0.775 | 1.071 | 0.344 | 0.147 |
-| sf | 2.373 | 2.371 | 0.927 | 1.191 | 0.503 | 0.255 |
-| fs | 3.067 | 3.065 | 1.144 | 1.659 | 0.548 | 0.263 |
+| Corner | Temperature (C) | Model (ns) | Macro (ns) | CLK to SAE (ns) | SAE to SO (ns) | SAE to QLE (ns) | Latch to Q (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 1.784 | 1.776 | 1.111 | 0.369 | 0.446 | 0.227 |
+| ss | -40 | 2.410 | 2.406 | 1.388 | 0.538 | 0.642 | 0.379 |
+| ss | 125 | 2.824 | 2.822 | 1.729 | 0.725 | 0.705 | 0.370 |
+| ff | -40 | 1.207 | 1.208 | 0.767 | 0.209 | 0.291 | 0.149 |
+| ff | 125 | 1.562 | 1.565 | 1.028 | 0.347 | 0.364 | 0.170 |
+| sf | -40 | 2.029 | 2.027 | 1.200 | 0.425 | 0.530 | 0.298 |
+| fs | 125 | 2.374 | 2.371 | 1.501 | 0.531 | 0.583 | 0.290 |
 
-The amplifier sets the access at every corner, because SO resolves after QLE has opened the output latch. The checkerboard's worst read in the CI run, over all 64 words, was 2.01 ns at tt, 2.53 ns at ss, 1.90 ns at ff, 2.13 ns at sf and 2.84 ns at fs (extracted slice).
+The slowest corner is ss at 125 C, where SAE rises 1.73 ns after the clock edge, SO follows 0.73 ns later and Q 0.37 ns after the output latch opens. A chip-level user of the model should take that row as the worst case.
+
+At every corner but ss at 125 C, SAE to SO is shorter than SAE to QLE, so QLE opens the output latch on a resolved SO and the access is CLK to SAE, then SAE to QLE, then the latch to Q. At ss and 125 C SO resolves 0.02 ns after QLE opens, so the amplifier sets the access there, and a read of a 1 after a 1 can pulse Q low for about that time. No bench reads at that corner and temperature with Q watched between reads, so the pulse is not measured (`signoff/pending`).
 
 ![Access time against temperature and supply](images/access_pvt.png)
 
@@ -68,18 +72,18 @@ The access bench (four alternating reads of opposite words in column 15, the slo
 
 | Corner | Supply | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
-| tt | 1.08 V | 2.104 ns | 2.378 ns | 2.844 ns |
-| tt | 1.20 V | 1.727 ns | 1.992 ns | 2.434 ns |
-| tt | 1.32 V | 1.474 ns | 1.721 ns | 2.138 ns |
-| ss | 1.08 V | 2.528 ns | 2.841 ns | 3.330 ns |
-| ss | 1.20 V | 2.014 ns | 2.309 ns | 2.804 ns |
-| ss | 1.32 V | 1.691 ns | 1.967 ns | 2.431 ns |
+| tt | 1.08 V | 2.030 ns | 2.161 ns | 2.378 ns |
+| tt | 1.20 V | 1.629 ns | 1.780 ns | 2.028 ns |
+| tt | 1.32 V | 1.363 ns | 1.517 ns | 1.769 ns |
+| ss | 1.08 V | 2.416 ns | 2.595 ns | 2.814 ns |
+| ss | 1.20 V | 1.902 ns | 2.077 ns | 2.345 ns |
+| ss | 1.32 V | 1.578 ns | 1.753 ns | 2.025 ns |
 
-The access grows with temperature at every supply, so the hot end of the range is the slow one, and 1.08 V at 125 C on the ss corner gives the worst figure, 3.33 ns. The single read from the idle state that the model bench uses is about 0.2 ns slower at tt than the access bench's reads (2.20 against 1.99 ns), so the model's access is the more pessimistic of the two.
+The access grows with temperature at every supply, so the hot end of the range is the slow one, and 1.08 V at 125 C on the ss corner gives the worst figure, 2.81 ns. The single read from the idle state that the model bench uses agrees with the access bench's reads within 0.01 ns at ss and 125 C (2.82 against 2.81 ns).
 
-![A read at ss: CLK, wordline, data lines, SAE and Q](images/read_ss.png)
+![The slowest read at ss and 125 C: CLK, wordlines, data lines, SAE and QLE, and Q](images/read_ss.png)
 
-The waveform is the access bench at ss (1.08 V, -40 C, extracted slice, `make curves`), with four reads after two writes. The wordline opens after CLK, one data line falls while the other stays at VDD, and SAE rises once the split has passed 120 mV. Q follows SAE, 2.53 ns after the clock edge in the slowest of the four reads.
+The waveform is the slowest of the access bench's four reads at ss, 1.08 V and 125 C (extracted slice, `make curves`), from 1 ns before the rising edge to 5 ns after it. The wordline opens after CLK and one data line falls while the other stays near VDD. The first dashed line marks SAE with the split between DL and DLB at that moment, and the second marks Q3 at 50 %, the access time.
 
 ## Shmoo
 
@@ -118,7 +122,7 @@ With 300 samples outside CI, the read SNM at ff was 131.7 mV and the write margi
 
 ## Guard rings
 
-The tile (one cell with its share of the rings) is 4.60 x 4.33 um, 1.88 times the 3.22 x 3.29 um the same cell would take without its strips. A column of 16 tiles takes 321.4 um2 against 169.5 um2, 1.90 times. Design Techniques for the Prevention of Radiation-Induced Latch-Up in Bulk CMOS Processes (chapter IV, section D) reports 2.05 times for its guarded cell. The drawn slice is 37.94 x 102.79 um with 145.9 um2 of ring strips (`make layout`). In the slice the farthest N+ lies 1.15 um from a substrate tie, against the 20 um of rule LU.b.
+The tile (one cell with its share of the rings) is 4.60 x 4.33 um, 1.88 times the 3.22 x 3.29 um the same cell would take without its strips. A column of 16 tiles takes 321.4 um2 against 169.5 um2, 1.90 times. Design Techniques for the Prevention of Radiation-Induced Latch-Up in Bulk CMOS Processes (chapter IV, section D) reports 2.05 times for its guarded cell. The precharge and mux leg is drawn at the tile's 4.60 um pitch and the write driver, amplifier and output latch at the bit group's 18.40 um, each inside rings of its own carrier. The drawn slice is 18.40 x 96.67 um with 115.9 um2 of ring strips (`make layout`). In the slice the farthest N+ lies 1.33 um from a substrate tie, against the 20 um of rule LU.b.
 
 ![The drawn slice](images/lou_slice.png)
 

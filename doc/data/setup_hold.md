@@ -2,10 +2,11 @@
 
 Bisection on the transistors (crossings/louram_curves.toml, bench timing) with a 10 ns clock. All address, data, WEN and CEN inputs move together. A probe passes when every read bit is right and no Q moves in a write or idle cycle. Times are at the sources, where CLK and the inputs pass through the same kit buffer.
 
-| Corner | Setup (ns) | Last fail (ns) | Hold (ns) | Last fail (ns) |
-|---|---|---|---|---|
-| ss | -0.016 | -0.039 | 0.125 | 0.102 |
-| ff | -0.016 | -0.039 | 0.078 | 0.055 |
+| Corner | Setup (ns) | Last fail (ns) | Hold (ns) | Last fail (ns) | CEN setup alone (ns) | Last fail (ns) |
+|---|---|---|---|---|---|---|
+| ss | -0.016 | -0.039 | 0.125 | 0.102 | -0.039 | -0.062 |
+| ff | -0.039 | -0.062 | 0.078 | 0.055 | -0.039 | -0.062 |
 
 - Setup needed at most 0.5 ns: -0.016 ns at ss, met.
 - Hold needed at most 0.2 ns: 0.125 ns at ss, met.
+- CEN setup alone needed at most 0.5 ns: -0.039 ns at ss, met.
