@@ -95,35 +95,34 @@ figures.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit e2d8769
+Every figure below comes from one run: `.ci/run` on a clean clone of commit d5b16f7
 (2026-12-24, empty HOME), which ran `signoff run` on `signoff/louram.toml`,
 `signoff/lou_slice.toml` and `signoff/lou_cell.toml`. All three ended SIGNOFF PASS.
 The table is that run's `spec/table.md` for `louram` with the row names added and the
-netlist named. The commits after e2d8769 add the datasheet, the outside-CI curve
-scripts with their unit tests and results, and documents; pytest was run on them,
-`.ci/run` was not.
+netlist named. The commits after d5b16f7 change documents and `signoff/pending` only;
+pytest was run on them, `.ci/run` was not.
 
 In the full-macro rows column 3 of every bit group is the extracted slice (Magic,
-capacitance only), and the rest of the macro is schematic under its estimated wire
-loads. The cell rows simulate the extracted cell. The model rows come from the model
-bench, whose block runs hold the extracted slice, and the self-test rows from the
-RTL, the model and the routed netlist. "All corners" is the least and greatest figure
-over the corners (and temperatures) the row names; a row with samples gives mean
-minus or plus 3 sigma of 30 samples at each corner.
+capacitance only), and the rest of the macro is schematic under its wire loads, which
+are taken from the extracted slice. The cell rows simulate the extracted cell. The
+model rows come from the model bench, whose block runs hold the extracted slice, and
+the self-test rows from the RTL, the model and the routed netlist. "All corners" is
+the least and greatest figure over the corners (and temperatures) the row names; a
+row with samples gives mean minus or plus 3 sigma of 30 samples at each corner.
 
 | Row | Limit | Worst figure | Where | All corners | Netlist | Status |
 |---|---|---|---|---|---|---|
 | `function_tt`: checkerboard, typical corner | at least 256 bits | 256 bits | tt | 256 | extracted slice | met |
 | `function`: checkerboard, every corner | at least 256 bits | 256 bits | every corner | 256 | extracted slice | met |
-| `access_slow`: read access, ss, 1.08 V, -40 and 125 C | at most 4 ns | 3.3305 ns | ss, 125 C | 2.5278 to 3.3305 | extracted slice | met |
+| `access_slow`: read access, ss, 1.08 V, -40 and 125 C | at most 4 ns | 2.8137 ns | ss, 125 C | 2.4158 to 2.8137 | extracted slice | met |
 | `read_snm`: read SNM, mean minus 3 sigma | at least 80 mV | 137.70 mV | ff | 137.70 to 298.57 | extracted cell | met |
 | `write_margin`: write margin, mean minus 3 sigma | at least 150 mV | 255.04 mV | ss | 255.04 to 674.52 | extracted cell | met |
-| `sense_split`: offset over split at SAE, mean plus and minus 3 sigma | within 0.5 | 0.38192 | ss | -0.25261 to 0.38192 | extracted slice | met |
-| `supply_current`: 100 MHz, alternating write and read, tt | at most 250 uA | 229.72 uA | tt | 229.72 | extracted slice | met |
-| `standby_leakage`: ff, 1.32 V, 125 C | at most 20 uA | 4.2364 uA | ff | 4.2364 | extracted slice | met |
+| `sense_split`: offset over split at SAE, mean plus and minus 3 sigma | within 0.5 | 0.28664 | ss | -0.092447 to 0.28664 | extracted slice | met |
+| `supply_current`: 100 MHz, alternating write and read, tt | at most 250 uA | 191.63 uA | tt | 191.63 | extracted slice | met |
+| `standby_leakage`: ff, 1.32 V, 125 C | at most 20 uA | 4.378 uA | ff | 4.378 | extracted slice | met |
 | `retention`: data retention voltage, mean plus 3 sigma | at most 700 mV | 191.54 mV | fs | 51.041 to 191.54 | extracted cell | met (stretch) |
-| `access_slow_3ns`: read access at most 3 ns, ss | at most 3 ns | 3.3305 ns | ss, 125 C | 2.5278 to 3.3305 | extracted slice | missed (stretch) |
-| `model_access`: model against macro, same read | at most 10 % | 0.032 % | tt | 0.032 | model, extracted slice | met |
+| `access_slow_3ns`: read access at most 3 ns, ss | at most 3 ns | 2.8137 ns | ss, 125 C | 2.4158 to 2.8137 | extracted slice | met (stretch) |
+| `model_access`: model against macro, same read | at most 10 % | 0.452 % | tt | 0.452 | model, extracted slice | met |
 | `bist_bench`: wrong verdicts of the self-test's bench | at most 0 cases | 0 | - | 0 | model | met |
 | `bist_reset`: unknown outputs after reset | at most 0 outputs | 0 | - | 0 | RTL | met |
 | `bist_route`: routing and antenna violations | at most 0 | 0 | - | 0 | routed | met |
@@ -131,73 +130,71 @@ minus or plus 3 sigma of 30 samples at each corner.
 | `bist_hold`: worst of slow and fast, 5 % derate | at least 0 ns | 0.154 ns | fast | 0.154 | routed | met |
 | `sequence_bits` | at least 40 bits | 40 bits | every corner | 40 | extracted slice | met |
 | `sequence_hold` | at most 0 bits | 0 bits | every corner | 0 | extracted slice | met |
-| `sequence_glitch`: largest unselected wordline | within 100 mV | 17.738 mV | ff | 11.751 to 17.738 | extracted slice | met |
+| `sequence_glitch`: largest unselected wordline | within 100 mV | 16.305 mV | ff | 11.559 to 16.305 | extracted slice | met |
 | `decode_bits` | at least 64 bits | 64 bits | tt, ss | 64 | extracted slice | met |
 | `decode_select` | at most 0 cycles | 0 cycles | tt, ss | 0 | extracted slice | met |
-| `model_typical_access` (project row): model access at tt | at most 2.5 ns | 2.199 ns | tt | 2.199 | model, extracted slice | met |
+| `supply_current_corners` (project row): 100 MHz, every corner | at most 250 uA | 225.09 uA | ff | 167.28 to 225.09 | extracted slice | met |
+| `model_typical_access` (project row): model access at tt | at most 2.5 ns | 1.784 ns | tt | 1.784 | model, extracted slice | met |
 
 signoff labels the full-macro rows "met on the schematic" because the blocks outside
-the slice have no layout. The stretch row `access_slow_3ns` was met on the schematic
-(2.28 ns) and is missed with the slice's extracted loads; it stands in
-`signoff/pending` with its figure and the three attempts of the drawn-slice note.
+the slice have no layout. The supply current per corner was 191.6 uA at tt, 167.3 uA
+at ss, 225.1 uA at ff, 169.2 uA at sf and 172.7 uA at fs, so the tt figure is inside
+the 200 uA target that leaves room for the drawn macro's 230 uA budget.
 
-The slice's own rows in the same run (`signoff/lou_slice.toml`, extracted slice):
+The slice's own rows in the same run (`signoff/lou_slice.toml`, extracted slice and
+blocks):
 
 | Row | Limit | Figure |
 |---|---|---|
 | `slice_bits`: row 15 written 1 and 0 and read back, tt, ss, ff | at least 2 bits | 2 bits at every corner |
-| `slice_split`: least split at SAE, 1.2 ns after the wordline | at least 120 mV | 384.6 mV (ss) to 1054.2 mV |
-| `rule_lub`: farthest N+ from a substrate tie | at most 20 um | 1.15 um |
+| `slice_split`: least split at SAE, 1.2 ns after the wordline | at least 120 mV | 651.8 mV (ss) to 1258.6 mV |
+| `rule_lub`: farthest N+ from a substrate tie | at most 20 um | 1.325 um |
 | `rule_wide_metal`: wide-metal spacing violations | at most 0 | 0 |
 | `open_rings`: wells and p-regions without a closed ring | at most 0 | 0 |
 | `ring_wells`, `ring_regions` | exactly 11 and 12 | 11 and 12 |
 
-In `signoff/lou_cell.toml` the lone extracted cell's read SNM without mismatch
+The same configuration ran DRC on the cell, the slice and its four blocks
+(`lou_pre`, `lou_wdrv`, `lou_sa`, `lou_dout`), LVS and extraction, all passed. In
+`signoff/lou_cell.toml` the lone extracted cell's read SNM without mismatch
 (`cell_read_snm`, at least 80 mV) was 167.9 mV at ff and 283.2 mV at best.
-
-`signoff run signoff/louram.toml --release` was then run on commit 89e7a00 (the
-same circuits, with the datasheet) and ended SIGNOFF PASS, its 20 rows in 2,083 s and
-the three planted faults caught. The release run was not repeated for
-`signoff/lou_slice.toml` and `signoff/lou_cell.toml`.
 
 The four planted faults were caught in that run. The pass gates drawn at the
 pull-downs' width (`tests/faults/pass_gate_width.patch`, rebuilt with `make layout`)
 failed `read_snm`; the sense delay's fourth PMOS drawn 4.00 um long
 (`tests/faults/sense_delay_length.patch`) moved the model's access past
 `model_typical_access`; the self-test's up-counting elements stopping at word 62
-(`tests/faults/bist_last_word.patch`) failed `bist_bench`; and a block ring's bottom
-strip cut 0.5 um short (`tests/faults/open_ring.patch`) failed `open_rings` while DRC
-and LVS stayed clean.
+(`tests/faults/bist_last_word.patch`) failed `bist_bench`; and the bottom strip of
+every block ring cut 0.5 um short (`tests/faults/open_ring.patch`) failed
+`open_rings` while DRC and LVS stayed clean.
 
-Outside CI we ran the blocks' shortest benches at eight corner crossings (crossings
-note, every row met but the stretch access row), `read_snm` at ff and `write_margin`
-at ss with 300 samples (131.7 mV and 246.5 mV, cell-sizing note), and compared the
-sense bench's split with the checkerboard's at tt and sf (within 3.0 % on the drawn
-slice, sense-amplifier note). For the datasheet we ran the model bench at every corner
-(`make model-table`), the shmoo, the setup and hold search and the curves (`make shmoo`,
-`make setup-hold`, `make curves`), and the power bench at every corner.
+Outside CI, for the datasheet, we ran the model bench at every corner and at ss,
+125 C and ff, -40 C (`make model-table`), the shmoo at tt and at ss, 125 C, the setup
+and hold search with CEN alone as well, and the curves (`make shmoo`,
+`make setup-hold`, `make curves`), on the circuits of d5b16f7. The setup and hold
+search started before the amplifier's pre-bias tail went back to 0.30/1.00 and took
+its later probes after it. The shmoo ran beside the CI run. Earlier runs outside CI
+(corner crossings, 300-sample margins) are in the crossings and cell-sizing notes and
+were not repeated on the compact slice.
 
 ## CI time
 
-`make test` took 2,824 s in that run, against the 30-minute aim. For its first 15
-minutes three runs of `make curves` shared the machine. The per-bench analysis times
-it printed, single-threaded with eight runs on the machine:
+`make test` took 2,858 s in that run, against the 30-minute aim. For all of it the
+shmoo (four runs), and for most of it the setup and hold search (two runs), shared
+the machine. The
+per-bench analysis times it printed, single-threaded:
 
-| Runs | Plan, measured before | This run | Core-seconds |
-|---|---|---|---|
-| checker at 5 corners | 21 to 26 min each | 1,763 s at most | 8,677 |
-| sense, 150 samples | 28 s on average | 19.5 s on average, 138 s at most | 2,925 |
-| snm, write, retention, 453 runs | about 1 s | 0.2 to 2.4 s | 421 |
-| decode (tt, ss), sequence (5), access (2), power, standby | 778, 303, 70, 130, 100 s | 760, 286, 148, 171, 71 s at most | 3,400 |
-| model at tt | | 76 s | 76 |
-| slice bench at 3 corners, layout build, DRC, LVS, rules | | 24 s of simulation | |
-| self-test bench and reset test, flow, planted faults | | not timed by ngspice; the flow took 65 to 85 s on 3 cores when run alone, the faults check 86 s | |
+| Runs | This run | Core-seconds |
+|---|---|---|
+| checker at 5 corners | 1,697 s at most | 8,188 |
+| sense, 150 samples | 142 s at most | 3,881 |
+| snm, write, retention, 453 runs | 3.7 s at most | 407 |
+| decode (tt, ss), sequence (5), access (2), power (5), standby | 719, 299, 127, 167, 89 s at most | 3,906 |
+| model at tt | 136 s | 136 |
+| slice bench at 3 corners | 9.6 s at most | 28 |
 
-The previous clean-clone run (commit ce96e7a, without the model, the self-test and
-the flow) took 2,212 s. The checkerboards start
-first and set the run's length. The simulation-time note records the step-control
-trials and the sense bench's cut. The 30-minute aim stays missed, by about 17
-minutes in this run.
+The self-test bench and reset test, the flow, the layout build, DRC, LVS, rules and
+the planted faults are not timed by ngspice. The checkerboards start first and set the
+run's length. The 30-minute aim stays missed, by about 18 minutes in this run.
 
 ## Running it
 
@@ -211,16 +208,17 @@ run whose last line is `SIGNOFF PASS` is signed off.
 - `make test` runs the project's own tests, draws the layout, then runs `signoff run`
   on every configuration in `signoff/`, the macro's first, and prints
   `signoff/pending`, the list of what is not met or not built yet.
-- `make layout` writes the GDS of the slice, its blocks, the output latch and the cell
-  into `build/gds`; `make pictures` renders `doc/images/` from it.
+- `make layout` writes the GDS of the cell, the precharge and mux leg, the write
+  driver, the amplifier, the output latch and the slice into `build/gds`;
+  `make pictures` renders `doc/images/` from it.
 - `make flow` takes the self-test through the OpenROAD flow into `build/flow`.
 
 Outside CI:
 
 - `make crossings` runs the blocks' shortest benches at the corner crossings
   (crossings note).
-- `make model-table` runs the model bench at every corner and writes
-  `doc/data/model_parameters.md`.
+- `make model-table` runs the model bench at every corner, and at ss with 125 C and ff
+  with -40 C, and writes `doc/data/model_parameters.md`.
 - `make shmoo`, `make setup-hold` and `make curves` make the datasheet's shmoo, setup
   and hold search, and plots. The plots need matplotlib, which the targets install
   from PyPI into a virtual environment under `build/`.

@@ -45,8 +45,8 @@ A cycle with CEN high does nothing and leaves Q as it was, and a write leaves Q 
 
 | Parameter | Symbol | Limit | Figure | Source |
 |---|---|---|---|---|
-| Clock period | tCYC | 10 ns (100 MHz) | every point from 6 to 12 ns passes at 1.0 to 1.4 V, tt | extracted slice, `make shmoo` |
-| Read access, slow corner | tACC | at most 4.0 ns | 3.33 ns at ss, 125 C; 2.53 ns at ss, -40 C | extracted slice, CI run, row `access_slow` |
+| Clock period | tCYC | 10 ns (100 MHz) | 6 ns passes at 1.0 to 1.4 V at tt and at ss, 125 C; 0.8 V fails | extracted slice, `make shmoo` |
+| Read access, slow corner | tACC | at most 4.0 ns | 2.81 ns at ss, 125 C; 2.42 ns at ss, -40 C | extracted slice, CI run, row `access_slow` |
 | Input setup | tS | 0.5 ns | -0.016 ns at ss, -0.039 ns at ff; CEN alone -0.039 ns at both | extracted slice, `make setup-hold` |
 | Input hold | tH | 0.2 ns | 0.125 ns at ss, 0.078 ns at ff | extracted slice, `make setup-hold` |
 
@@ -64,7 +64,7 @@ Access time at every corner, one read of address 63 from the precharged idle sta
 
 The slowest corner is ss at 125 C, where SAE rises 1.73 ns after the clock edge, SO follows 0.73 ns later and Q 0.37 ns after the output latch opens. A chip-level user of the model should take that row as the worst case.
 
-At every corner but ss at 125 C, SAE to SO is shorter than SAE to QLE, so QLE opens the output latch on a resolved SO and the access is CLK to SAE, then SAE to QLE, then the latch to Q. At ss and 125 C SO resolves 0.02 ns after QLE opens, so the amplifier sets the access there, and a read of a 1 after a 1 can pulse Q low for about that time. No bench reads at that corner and temperature with Q watched between reads, so the pulse is not measured (`signoff/pending`).
+At every corner but ss at 125 C, SAE to SO is shorter than SAE to QLE, so QLE opens the output latch on a resolved SO and the access is CLK to SAE, then SAE to QLE, then the latch to Q. At ss and 125 C SO resolves 0.02 ns after QLE opens, so the amplifier sets the access there, and a read of a 1 after a 1 can pulse Q low for about that time. No bench reads at that corner and temperature with Q watched between reads, so the pulse is not measured (`signoff/pending`). The checkerboard's worst read in the CI run, over all 64 words, was 1.79 ns at tt, 2.45 ns at ss, 1.57 ns at ff, 2.04 ns at sf and 2.40 ns at fs (extracted slice).
 
 ![Access time against temperature and supply](images/access_pvt.png)
 
@@ -87,21 +87,31 @@ The waveform is the slowest of the access bench's four reads at ss, 1.08 V and 1
 
 ## Shmoo
 
-![Pass and fail of the sequence bench over clock period and supply](images/shmoo.png)
+![Pass and fail of the sequence bench over clock period and supply, tt](images/shmoo_tt.png)
+![Pass and fail of the sequence bench over clock period and supply, ss at 125 C](images/shmoo_ss_temp_125.png)
 
-The `sequence` bench (reads after writes to the same word, the same row and the next row, and a blocked write in an idle cycle, with every input moving 0.2 ns after each rising edge) passes at every point from 6 to 12 ns and from 1.0 to 1.4 V at tt (`make shmoo`, generated table `doc/data/shmoo.md`, extracted slice). The read access of 2.2 ns fits the 3 ns high phase of a 6 ns clock, so the shmoo's window shows no failing edge. The largest glitch on an unselected wordline was 16.1 mV, at 1.4 V.
+The `sequence` bench (reads after writes to the same word, the same row and the next row, and a blocked write in an idle cycle, with every input moving 0.2 ns after each rising edge) was run from 2 to 10 ns and from 0.8 to 1.4 V at tt and at ss with 125 C (`make shmoo`, generated table `doc/data/shmoo.md`, extracted slice). The shortest passing period, with every longer one passing too:
+
+| Supply | tt | ss, 125 C |
+|---|---|---|
+| 1.4 V | 3 ns | 4 ns |
+| 1.2 V | 4 ns | 6 ns |
+| 1.0 V | 6 ns | 6 ns |
+| 0.8 V | none | none |
+
+At short periods the high phase is shorter than the access and the reads fail. At 0.8 V every period fails, 10 ns included, with wrong reads and Q moving in writes. The 10 ns clock passes from 1.0 V at both corners, and the specification's 1.08 V is inside that.
 
 ## Supply current
 
 | Corner | 100 MHz, alternating write and read (uA) | Standby, CLK stopped (uA) |
 |---|---|---|
-| tt | 229.7 | 0.0232 |
-| ss | 190.7 | 0.0010 |
-| ff | 266.4 | 4.236 |
-| sf | 202.7 | 0.0038 |
-| fs | 188.9 | 1.125 |
+| tt | 191.6 | 0.0240 |
+| ss | 167.3 | 0.0011 |
+| ff | 225.1 | 4.378 |
+| sf | 169.2 | 0.0040 |
+| fs | 172.7 | 1.137 |
 
-The active current is the `power` bench (extracted slice), at tt from the CI run and at the other corners from `signoff sim signoff/louram.toml power --corner tt,ss,ff,sf,fs`. The specification binds 250 uA at typical, and ff (1.32 V, 125 C) draws 266 uA. The standby current is the whole macro's in the model bench (`make model-table`). The CI run's `standby` bench gave 4.24 uA at ff against the specification's 20 uA. The model's standby current, summed from the blocks' currents times their counts, agrees within 3 % at every corner.
+The active current is the `power` bench of the CI run at every corner (extracted slice, rows `supply_current` and `supply_current_corners`). The specification binds 250 uA at typical, and every corner is inside it. The standby current is the whole macro's in the model bench (`make model-table`); the CI run's `standby` bench gave 4.38 uA at ff against the specification's 20 uA. The model's standby current, summed from the blocks' currents times their counts, agrees within 5 % at every corner.
 
 ## Margins over mismatch
 
@@ -112,7 +122,7 @@ Each figure is the mean minus (or plus) 3 sigma of 30 fixed-seed samples at each
 | Read SNM | at least 80 mV | 137.7 mV | ff | extracted cell |
 | Write margin | at least 150 mV | 255.0 mV | ss | extracted cell |
 | Data retention voltage (mean plus 3 sigma) | at most 700 mV | 191.5 mV | fs | extracted cell |
-| Amplifier offset over the split at SAE | within 0.5 | 0.382 | ss | extracted slice |
+| Amplifier offset over the split at SAE | within 0.5 | 0.287 | ss | extracted slice |
 
 ![Read butterfly at tt and ff](images/butterfly.png)
 
@@ -132,25 +142,25 @@ The tile (one cell with its share of the rings) is 4.60 x 4.33 um, 1.88 times th
 
 ## Status against the specification
 
-The CI run on a clean clone of commit e2d8769 ended SIGNOFF PASS for `signoff/louram.toml`, `signoff/lou_slice.toml` and `signoff/lou_cell.toml`, with the four planted faults caught. The rows of the specification:
+The CI run on a clean clone of commit d5b16f7 ended SIGNOFF PASS for `signoff/louram.toml`, `signoff/lou_slice.toml` and `signoff/lou_cell.toml`, with the four planted faults caught. The rows of the specification:
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
 | `function_tt`, checkerboard at tt | at least 256 bits | 256 bits | extracted slice | met |
 | `function`, checkerboard at every corner | at least 256 bits | 256 bits | extracted slice | met |
-| `access_slow`, ss, 1.08 V, -40 and 125 C | at most 4 ns | 3.33 ns (125 C) | extracted slice | met |
+| `access_slow`, ss, 1.08 V, -40 and 125 C | at most 4 ns | 2.81 ns (125 C) | extracted slice | met |
 | `read_snm`, mean minus 3 sigma | at least 80 mV | 137.7 mV (ff) | extracted cell | met |
 | `write_margin`, mean minus 3 sigma | at least 150 mV | 255.0 mV (ss) | extracted cell | met |
-| `sense_split`, offset over split | within 0.5 | 0.382 (ss) | extracted slice | met |
-| `supply_current`, 100 MHz, tt | at most 250 uA | 229.7 uA | extracted slice | met |
-| `standby_leakage`, ff, 1.32 V, 125 C | at most 20 uA | 4.24 uA | extracted slice | met |
+| `sense_split`, offset over split | within 0.5 | 0.287 (ss) | extracted slice | met |
+| `supply_current`, 100 MHz, tt | at most 250 uA | 191.6 uA | extracted slice | met |
+| `standby_leakage`, ff, 1.32 V, 125 C | at most 20 uA | 4.38 uA | extracted slice | met |
 | `retention`, mean plus 3 sigma (stretch) | at most 700 mV | 191.5 mV (fs) | extracted cell | met |
-| `access_slow_3ns` (stretch) | at most 3 ns | 3.33 ns | extracted slice | missed |
-| `model_access`, model against macro, tt | at most 10 % | 0.03 % | model, extracted slice | met |
+| `access_slow_3ns` (stretch) | at most 3 ns | 2.81 ns | extracted slice | met |
+| `model_access`, model against macro, tt | at most 10 % | 0.45 % | model, extracted slice | met |
 | `bist_bench`, wrong verdicts | 0 cases | 0 | model | met |
 | `bist_reset`, unknown outputs | 0 | 0 | RTL | met |
 | `bist_route`, routing and antenna violations | 0 | 0 | routed self-test | met |
 | `bist_setup`, worst of slow and fast | at least 0 ns | 5.00 ns | routed self-test | met |
 | `bist_hold`, worst of slow and fast | at least 0 ns | 0.154 ns | routed self-test | met |
 
-The stretch row `access_slow_3ns` was met with the schematic slice (2.28 ns) and is missed with the slice's extracted loads after three recorded attempts (drawn-slice note). It gates nothing.
+The project row `supply_current_corners` holds the specification's 250 uA at every corner and was met with 225.1 uA at ff.
