@@ -56,27 +56,17 @@ def read_waveform(folder):
     return times, vectors
 
 
-def crossings(times, values, level, rising=None):
-    """Times where values cross level, linearly interpolated; rising picks one direction."""
-    found = []
-    for index in range(1, len(times)):
-        low, high = values[index - 1], values[index]
-        if (low - level) * (high - level) < 0 or (high == level and low != level):
-            if rising is None or rising == (high > low):
-                found.append(times[index - 1] + (level - low) * (times[index] - times[index - 1]) / (high - low))
-    return found
-
-
 def slowest_read(times, vectors, window_ns=5.0):
     """(edge, SAE rise, split at SAE in V, Q's crossing) of the read whose Q crosses latest after its edge."""
     vdd = max(vectors["v(clk)"])
     if vdd <= 0:
         raise CurvesError("read waveform: CLK never rises")
-    level = vdd / 2
-    q_times = crossings(times, vectors["v(q3)"], level)
-    sae_times = crossings(times, vectors["v(xdut.sae)"], level, rising=True)
+    level, start, stop = vdd / 2, times[0], times[-1]
+    q_times = sorted(readback.crossings(times, vectors["v(q3)"], level, start, stop, rising=True)
+                     + readback.crossings(times, vectors["v(q3)"], level, start, stop, rising=False))
+    sae_times = readback.crossings(times, vectors["v(xdut.sae)"], level, start, stop, rising=True)
     best = None
-    for edge in crossings(times, vectors["v(clk)"], level, rising=True):
+    for edge in readback.crossings(times, vectors["v(clk)"], level, start, stop, rising=True):
         after = [time for time in q_times if edge < time <= edge + window_ns * 1e-9]
         if not after:
             continue
@@ -84,8 +74,8 @@ def slowest_read(times, vectors, window_ns=5.0):
         if not sae:
             raise CurvesError(f"read waveform: Q3 moves at {after[-1] * 1e9:.3f} ns with no SAE before it")
         if best is None or after[-1] - edge > best[3] - best[0]:
-            index = min(range(len(times)), key=lambda position: abs(times[position] - sae[0]))
-            split = abs(vectors["v(xdut.xbit3.dl)"][index] - vectors["v(xdut.xbit3.dlb)"][index])
+            split = abs(readback.value_at(times, vectors["v(xdut.xbit3.dl)"], sae[0])
+                        - readback.value_at(times, vectors["v(xdut.xbit3.dlb)"], sae[0]))
             best = (edge, sae[0], split, after[-1])
     if best is None:
         raise CurvesError("read waveform: Q3 never moves within a read")
