@@ -739,12 +739,16 @@ def draw_sa():
 def draw_wdrv():
     cell = layout.create_cell("lou_wdrv")
     height = 5.74
+    sizes = {name: values[4:] for name, values in netlist("lou_wdrv").items()}
+    w_pull = sizes["XN0"][0]
+    assert sizes["XE0"] == sizes["XN1"] == sizes["XE1"] == sizes["XN0"], "the four pull-downs share one diffusion"
+    assert all(l == 0.13 for _, l in sizes.values()), "the rows are drawn for 0.13 um gates"
     gate_we, bottom_n, gate_top = 0.80, 1.09, 2.22     # NMOS gate rows and diffusion
     gate_low, bottom_p, gate_high = 3.82, 4.09, 4.66   # PMOS gate rows and diffusion
 
     # pull-down stacks
     # VSS | XE0 | S0 | XN0 | DL | XN0 | S0 | XE0 | VSS | XE1 | S1 | XN1 | DLB | ... | VSS
-    pulls = transistor(cell, "nmos", 6.4, 0.13, 9.40 - 0.15 - 4 * 0.51, bottom_n, ng=8)
+    pulls = transistor(cell, "nmos", 4 * w_pull, 0.13, 9.40 - 0.15 - 4 * 0.51, bottom_n, ng=8)
     pads, gates = pulls["pads"], spans(pulls)
     top_n = bottom_n + 0.80
     for x in pads[0::4]:
@@ -779,13 +783,13 @@ def draw_wdrv():
         via(cell, "via2", line_x, 1.30, below=None, above="land")
 
     # data inverter
-    inverter = transistor(cell, "nmos", 0.30, 0.13, 4.295, 1.59)
+    inverter = transistor(cell, "nmos", sizes["XIN"][0], 0.13, 4.295, 1.59)
     poly_contact(cell, sum(inverter["gate"]) / 2, 1.32)
     box(cell, "m1", STRAPS["D"], 1.24, sum(inverter["gate"]) / 2 + 0.13, 1.40)
     stack(cell, STRAPS["D"], 1.32, "m4", first="square")
     box(cell, "m1", inverter["s"] - 0.08, 1.89, inverter["s"] + 0.08, 2.60)
     via(cell, "via1", inverter["d"], 1.74, below="square")
-    upper = transistor(cell, "pmos", 0.60, 0.13, 4.295, bottom_p, ng=2)
+    upper = transistor(cell, "pmos", sizes["XIP"][0], 0.13, 4.295, bottom_p, ng=2)
     box(cell, "poly", spans(upper)[0][0], gate_low - 0.15, spans(upper)[1][1], bottom_p - 0.12)
     poly_contact(cell, upper["pads"][1], gate_low)
     box(cell, "m1", STRAPS["D"], gate_low - 0.08, upper["pads"][1] + 0.13, gate_low + 0.08)
@@ -799,7 +803,8 @@ def draw_wdrv():
 
     # keepers
     # DL | XK0 | VDD | XK1 | DLB, XK0's gate contact above and XK1's below
-    keepers = transistor(cell, "pmos", 0.60, 0.13, 9.40 - 0.15 - 0.51, bottom_p, ng=2)
+    assert sizes["XK0"] == sizes["XK1"]
+    keepers = transistor(cell, "pmos", 2 * sizes["XK0"][0], 0.13, 9.40 - 0.15 - 0.51, bottom_p, ng=2)
     dl, vdd, dlb = keepers["pads"]
     left, right = (sum(span) / 2 for span in spans(keepers))
     poly_contact(cell, left, gate_high)
@@ -847,16 +852,19 @@ def draw_dout():
     tracks = {"QLE": 1.80, "X": 2.22, "Y": 2.64, "QLEB": 3.06, "SO": 1.00, "Q": 1.00}
 
     # devices
-    # pair: NMOS and PMOS left pad offsets, widths, fingers, gate columns
+    # pair: NMOS and PMOS left pad offsets, devices, fingers, gate columns
+    sizes = {name: values[4:] for name, values in netlist("lou_dout").items()}
+    assert all(l == 0.13 for _, l in sizes.values()), "the rows are drawn for 0.13 um gates"
     pairs = {
-        "enable": (0.00, 0.00, 0.30, 0.60, 1, 0.00, 0.00),
-        "input": (1.53, 1.53, 0.40, 0.60, 1, 1.02, 1.02),
-        "feedback": (2.55, 2.61, 0.20, 0.30, 1, 3.63, 4.14),
-        "keeper": (4.59, 4.65, 0.20, 0.30, 1, 5.16, 5.16),
-        "storage": (5.67, 5.67, 0.40, 0.80, 1, 5.67, 5.67),
-        "driver": (6.69, 6.69, 1.50, 3.00, 4, 6.69, 6.69),
+        "enable": (0.00, 0.00, "XEN", "XEP", 1, 0.00, 0.00),
+        "input": (1.53, 1.53, "XGN", "XGP", 1, 1.02, 1.02),
+        "feedback": (2.55, 2.61, "XFN", "XFP", 1, 3.63, 4.14),
+        "keeper": (4.59, 4.65, "XB1N", "XB1P", 1, 5.16, 5.16),
+        "storage": (5.67, 5.67, "XB0N", "XB0P", 1, 5.67, 5.67),
+        "driver": (6.69, 6.69, "XDN", "XDP", 4, 6.69, 6.69),
     }
-    for pad_n, pad_p, w_n, w_p, count, column_n, column_p in pairs.values():
+    for pad_n, pad_p, name_n, name_p, count, column_n, column_p in pairs.values():
+        w_n, w_p = sizes[name_n][0], sizes[name_p][0]
         for model, pad, w, y, gate_y, column in (("nmos", pad_n, w_n, y_n, gate_n, column_n),
                                                   ("pmos", pad_p, w_p, y_p, gate_p, column_p)):
             place = transistor(cell, model, w, 0.13, origin + pad - 0.15, y, ng=count)
