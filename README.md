@@ -99,8 +99,11 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit d5b1
 (2026-12-24, empty HOME), which ran `signoff run` on `signoff/louram.toml`,
 `signoff/lou_slice.toml` and `signoff/lou_cell.toml`. All three ended SIGNOFF PASS.
 The table is that run's `spec/table.md` for `louram` with the row names added and the
-netlist named. The commits after d5b16f7 change documents and `signoff/pending` only;
-pytest was run on them, `.ci/run` was not.
+netlist named. The commits after d5b16f7 change documents and `signoff/pending`, let
+the read waveform's measurement use the readback helpers (the plot redrawn from the
+same run), and let the layout script read the write driver's and output latch's
+widths from their netlists, with an XOR of the old and new GDS of both blocks empty.
+pytest and the LVS of those blocks and the slice were run on them, `.ci/run` was not.
 
 In the full-macro rows column 3 of every bit group is the extracted slice (Magic,
 capacitance only), and the rest of the macro is schematic under its wire loads, which
