@@ -15,7 +15,7 @@ stim:
 
 # The slice and the cell tile, from the kit's PCells, into build/gds
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lou_slice.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/build.py
 
 # Pictures of the slice for the README and the datasheet, committed in doc/images
 pictures: layout
@@ -30,21 +30,23 @@ crossings: layout
 
 # DATASHEET CURVES
 # Outside CI, on three cores. matplotlib is installed for the plots alone, into a
-# virtual environment under build.
+# virtual environment under build, the one that .ci/run makes for the tests.
 PLOT_PYTHON := build/venv/bin/python
+PLOTS := build/venv/matplotlib.done
 
-$(PLOT_PYTHON):
+$(PLOTS):
 	$(PYTHON) -m venv build/venv
 	build/venv/bin/pip install --quiet matplotlib
+	touch $@
 
-shmoo: layout $(PLOT_PYTHON)
-	$(PLOT_PYTHON) -m measure.shmoo --jobs 3 --command "make shmoo"
+shmoo: layout $(PLOTS)
+	$(PLOT_PYTHON) -m sweeps.shmoo --jobs 3 --command "make shmoo"
 
 setup-hold: layout
-	$(PYTHON) -m measure.setup_hold --jobs 3 --command "make setup-hold"
+	$(PYTHON) -m sweeps.setup_hold --jobs 3 --command "make setup-hold"
 
-curves: layout $(PLOT_PYTHON)
-	$(PLOT_PYTHON) -m measure.curves --jobs 3 --command "make curves"
+curves: layout $(PLOTS)
+	$(PLOT_PYTHON) -m sweeps.curves --jobs 3 --command "make curves"
 
 # The model bench at every corner, outside CI, and the parameter table of the datasheet.
 # Row model_typical_access holds at tt alone, so sim reports a miss at the other
@@ -54,7 +56,7 @@ model-table: layout
 	-signoff sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 3 --out build/model
 	-signoff sim $(CONFIG) model --corner ss --at temp=125 --out build/model_ss_hot
 	-signoff sim $(CONFIG) model --corner ff --at temp=-40 --out build/model_ff_cold
-	$(PYTHON) -m measure.model_table doc/data/model_parameters.md build/model build/model_ss_hot build/model_ff_cold --command "make model-table"
+	$(PYTHON) -m sweeps.model_table doc/data/model_parameters.md build/model build/model_ss_hot build/model_ff_cold --command "make model-table"
 
 # The self-test through the kit's OpenROAD flow, on three cores, into build/flow
 flow:

@@ -1,6 +1,6 @@
 import pytest
 
-from measure import curves
+from sweeps import curves
 
 
 def ramp(times, start, end, low, high, width=0.1e-9):

@@ -2,7 +2,7 @@ import shutil
 
 import pytest
 
-from measure import model_table
+from sweeps import model_table
 
 LOG = """Total analysis time (seconds) = 3.8
 t_clk_sae_ns = 0.84814

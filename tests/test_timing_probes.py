@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from measure import readback, setup_hold, shmoo, stimulus, timing
+from measure import readback, stimulus, timing
+from sweeps import setup_hold, shmoo
 
 CASES = pathlib.Path(__file__).parent / "cases"
 

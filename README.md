@@ -11,8 +11,8 @@ mirrored so that facing wells share one ring: a column of 16 cells has 8 n-wells
 Every block is a hand-written SPICE subcircuit of sg13_lv devices in `cells/`, with
 its well ties modelled through the kit's `ntap1` and `ptap1`. The cell and the
 column's and bit group's periphery blocks (precharge and mux leg, write driver, sense
-amplifier, output latch) are drawn at their pitch by `layout/lou_slice.py` from the
-kit's PCells, and one column slice (the 16 cells of column 3 in a bit group with
+amplifier, output latch) are drawn at their pitch by the region modules of `layout/` from
+the kit's PCells, and one column slice (the 16 cells of column 3 in a bit group with
 their precharge, mux leg, write driver and sense amplifier) is assembled from them.
 The extracted slice stands in column 3 of all four bit groups, so column 15, the far
 end of every wordline, is drawn.

@@ -1,7 +1,9 @@
 # Drawn slice and cell
 
-`layout/lou_slice.py` draws the 6T tile, the column and group periphery blocks and the
-column slice from the kit's `nmos` and `pmos` PCells, with the sizes read from
+`layout/` draws the 6T tile, the column and group periphery blocks and the column
+slice, one module a region of the floor plan (`tile_array.py`, `column_periphery.py`,
+`group_periphery.py`, `slice_assembly.py`) beside the drawing primitives
+(`primitives.py`), run by `layout/build.py`, from the kit's `nmos` and `pmos` PCells, with the sizes read from
 `cells/*.sp`. `make layout` writes `build/gds/lou_cell.gds`, one GDS for each block and
 `build/gds/lou_slice.gds`, and prints the sizes below.
 
