@@ -1,3 +1,4 @@
+.include $ROOT/cells/lou_col.sp
 .include $ROOT/cells/lou_bit.sp
 .include $ROOT/cells/louram.sp
 

@@ -1,5 +1,5 @@
 * model chain: one read of address 63 through lou_ctrl, lou_rowdec, the four slices and lou_dout
-* signoff's netlist supplies every block; lou_col's netlist brings lou_pre and lou_cell.
+* signoff's netlist supplies every block.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 

@@ -1,7 +1,8 @@
 * model leakage: standby current of each block in the macro's idle state
-* signoff's netlist supplies every block; lou_col's netlist brings lou_pre and lou_cell.
+* signoff's netlist supplies every leaf block, lou_col.sp the column above lou_cell and lou_pre.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $ROOT/cells/lou_col.sp
 
 * LEVELS
 * The idle state of the standby bench: CLK low, CEN and WEN high, A and D low. The

@@ -10,6 +10,8 @@ set wr_singlescale
 wrdata supply.txt i(vddm)
 * cycles 2 to 11, after the first write and read have settled the array
 echo "window 30e-9 130e-9" > supply_window.txt
+* the stimulus writes on the even cycles and reads on the odd ones
+echo "cycles 10e-9 write read" >> supply_window.txt
 rusage time
 .endc
 .end

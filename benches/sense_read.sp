@@ -1,4 +1,5 @@
-* sense read: data-line split at SAE on column 15 of the whole macro
+* sense read: data-line split at SAE on column 15 of the whole macro, and the output
+* latch's margin: QLE opening after SO has resolved
 * signoff's netlist comes before macro.inc: ngspice keeps the first definition of a
 * subcircuit, so the blocks that signoff supplies replace the project's copies.
 .include $SIGNOFF_HEADER
@@ -8,9 +9,9 @@
 * Direct Newton never converges on the macro's first operating point, so ngspice
 * goes straight to gmin stepping, in steps of up to 100 (460 iterations on average
 * over 30 samples at ss, against 550 with the default 10). autostop ends the run once
-* SAE has crossed VDD/2, the netlist's one measure; 4 ns is only a bound.
+* QLE has crossed VDD/2, the netlist's one measure; 4 ns is only a bound.
 .option noopiter gminfactor=100 autostop
-.meas tran sae_rise when v(xdut.sae)='vdd/2' rise=1
+.meas tran qle_rise when v(xdut.qle)='vdd/2' rise=1
 
 * Row 15, column 15 holds a 1 from the start, and the rising edge at 0.15 ns reads
 * address 63, so DL stays high and DLB falls. The operating point is the precharged
@@ -57,6 +58,7 @@ VIN_D3 in_d3 0 0
 
 .control
 save v(vdd) v(xdut.sae) v(xdut.xbit3.dl) v(xdut.xbit3.dlb) v(xdut.xbit3.bl3) v(xdut.xbit3.blb3)
++ v(xdut.so3) v(xdut.qle)
 tran 50p 4n 0 50p
 
 * SPLIT AT SAE
@@ -76,6 +78,25 @@ let split_mv = 1000 * (dl_sae - dlb_sae)
 let bl_split_mv = 1000 * (bl_sae - blb_sae)
 echo split_mv = $&split_mv
 echo bl_split_mv = $&bl_split_mv
+
+* QLE MARGIN
+* SO idles low and rises for the stored 1. QLE must open at least 50 ps after SO
+* crosses VDD/2, or a 1 read where Q holds a 1 could pull Q low. Both crossings must
+* come after SAE's; the run ends one time step after QLE's.
+let t_so = -1
+let t_qle = -1
+meas tran t_so when v(xdut.so3)=$&half rise=1
+meas tran t_qle when v(xdut.qle)=$&half rise=1
+if t_so < t_sae
+  echo "sense read: SO never rose after SAE"
+  quit 1
+end
+if t_qle < t_sae
+  echo "sense read: QLE never rose after SAE"
+  quit 1
+end
+let qle_margin_ns = 1e9 * (t_qle - t_so)
+echo qle_margin_ns = $&qle_margin_ns
 rusage time
 * Without it, batch mode goes on to the netlist's measure and runs again.
 quit 0

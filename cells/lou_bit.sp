@@ -11,19 +11,6 @@ XSLICE BL3 BLB3 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14
 + PCHB CS3 CSB3 DL DLB D WE SAE SO VDD VSS lou_slice
 
 * WIRE LOADS
-* Bitlines of columns 0 to 2: the wire of the drawn column, from the extracted slice
-* (BL 17.5 fF, BLB 19.3 fF, summed over the net's capacitors in signoff extract of
-* lou_slice). Column 3's bitlines are drawn in the slice.
-CBL0 BL0 VSS 17.5f
-CBLB0 BLB0 VSS 19.3f
-CBL1 BL1 VSS 17.5f
-CBLB1 BLB1 VSS 19.3f
-CBL2 BL2 VSS 17.5f
-CBLB2 BLB2 VSS 19.3f
-* Data lines: the other three mux legs' Metal3, 2.2 fF each in the extracted lou_pre.
-* The line down to the amplifier is drawn in the slice.
-CDL DL VSS 6.6f
-CDLB DLB VSS 6.6f
 * Sense output: 15 um to the output latch, 0.20 fF/um, none of it in the slice
 CSO SO VSS 3f
 .ends lou_bit

@@ -38,24 +38,7 @@ XOUT2 SO2 QLE Q2 VDD VSS lou_dout
 XOUT3 SO3 QLE Q3 VDD VSS lou_dout
 
 * WIRE LOADS
-* Wordlines: 45 um of Metal1 strap across 16 columns, 0.18 fF/um. The four slices
-* draw 4 of the 16 column spans, so 12 spans stay here.
-CWL0 WL0 VSS 6f
-CWL1 WL1 VSS 6f
-CWL2 WL2 VSS 6f
-CWL3 WL3 VSS 6f
-CWL4 WL4 VSS 6f
-CWL5 WL5 VSS 6f
-CWL6 WL6 VSS 6f
-CWL7 WL7 VSS 6f
-CWL8 WL8 VSS 6f
-CWL9 WL9 VSS 6f
-CWL10 WL10 VSS 6f
-CWL11 WL11 VSS 6f
-CWL12 WL12 VSS 6f
-CWL13 WL13 VSS 6f
-CWL14 WL14 VSS 6f
-CWL15 WL15 VSS 6f
+* The wordlines' Metal1 is drawn in every cell tile, so it has no estimate here.
 * Column selects: 50 um across four groups, 0.20 fF/um. Each slice draws its own
 * short pieces of CS3, CSB3 and the control lines below, and the estimates keep the
 * wire between the groups whole.

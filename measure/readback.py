@@ -27,7 +27,7 @@ LOW = 0.3
 SPLIT_COLUMN = 3                # A1:A0 of column 15, the slice of bit group 3
 FILES = {
     "checker": ["pins", "split"],
-    "access": ["pins"],
+    "access": ["pins", "stages"],
     "sequence": ["pins", "wl"],
     "decode": ["pins", "wl", "cs"],
 }
@@ -36,6 +36,7 @@ VECTORS = {
     "wl": [f"v(xdut.wl{row})" for row in range(16)],
     "cs": [f"v(xdut.cs{column})" for column in range(4)],
     "split": ["v(xdut.sae)", "v(xdut.xbit3.dl)", "v(xdut.xbit3.dlb)"],
+    "stages": ["v(xdut.sae)", "v(xdut.qle)"] + [f"v(xdut.so{bit})" for bit in range(4)],
 }
 
 
@@ -248,6 +249,61 @@ def check_reads(ops, times, pins, vdd):
     return bits_ok, hold_errors, wrong_reads, access
 
 
+def held_reads(ops):
+    """Reads of the word that Q already holds from the cycle before."""
+    return [cycle for before, cycle in zip(ops.cycles, ops.cycles[1:])
+            if cycle.op == "R" and before.q != "-" and before.q == cycle.q]
+
+
+def held_excursion(ops, times, pins, vdd):
+    """Largest move of a Q bit away from its held level, from the clock edge of a read
+    of the held word to its sampling point, with that read's cycle.
+
+    Returns (None, reason) when the cycles hold no such read."""
+    reads = held_reads(ops)
+    if not reads:
+        return None, "no read of the word that Q holds"
+    edges = dict(zip((cycle.index for cycle in ops.cycles),
+                     clock_edges(ops, times, pins["v(clk)"], vdd)))
+    worst = None
+    for cycle in reads:
+        start, stop = edges[cycle.index], ops.sample_time(cycle)
+        first, last = bisect.bisect_left(times, start), bisect.bisect_right(times, stop)
+        for bit in range(4):
+            values = pins[f"v(q{bit})"]
+            window = [value_at(times, values, start), value_at(times, values, stop)]
+            window += values[first:last]
+            move = vdd - min(window) if cycle.q[3 - bit] == "1" else max(window)
+            if worst is None or move > worst[0]:
+                worst = (move, cycle.index)
+    return worst, None
+
+
+def read_stages(ops, times, stages, pins_times, pins, access, vdd):
+    """CLK to SAE, SAE to SO, SO to QLE and QLE to Q in the slowest read of a 1, whose
+    SO rises, as (name, seconds) pairs that add up to its access time.
+
+    Returns (None, reason) when there is no such read or a stage has no edge."""
+    edges = dict(zip((cycle.index for cycle in ops.cycles),
+                     clock_edges(ops, pins_times, pins["v(clk)"], vdd)))
+    ones = [entry for entry in access if ops.cycles[entry[1]].q[3 - entry[2]] == "1"]
+    if not ones:
+        return None, "no read of a 1"
+    delay, index, bit = max(ones)
+    cycle = ops.cycles[index]
+    edge, stop = edges[index], ops.sample_time(cycle)
+    sae = crossings(times, stages["v(xdut.sae)"], vdd / 2, edge, stop, rising=True)
+    if not sae:
+        return None, f"SAE does not rise in read cycle {index}"
+    so = crossings(times, stages[f"v(xdut.so{bit})"], vdd / 2, sae[0], stop, rising=True)
+    qle = crossings(times, stages["v(xdut.qle)"], vdd / 2, edge, stop, rising=True)
+    if not so or not qle:
+        return None, f"{'SO' if not so else 'QLE'} does not rise in read cycle {index}"
+    q = edge + delay
+    return [("stage_clk_sae_ns", sae[0] - edge), ("stage_sae_so_ns", so[0] - sae[0]),
+            ("stage_so_qle_ns", qle[0] - so[0]), ("stage_qle_q_ns", q - qle[0])], (index, bit)
+
+
 def wordline_windows(ops, end):
     bounds = [0.0] + [cycle.edge for cycle in ops.cycles] + [max(end, ops.stop)]
     selected = [None] + [cycle.row if cycle.op != "N" else None for cycle in ops.cycles]
@@ -363,11 +419,24 @@ def measure(name, run_dir, ops_path, vdd):
     elif name == "access":
         if access_valid:
             figures.append(("t_access_ns", slowest[0] / NS))
+            stage_times, stages = waves["stages"]
+            found, where = read_stages(ops, stage_times, stages, times, pins, access, vdd)
+            if found is None:
+                notes.append("no stage times: " + where)
+            else:
+                notes.append(f"stages of Q{where[1]} in read cycle {where[0]}")
+                figures += [(stage, value / NS) for stage, value in found]
     else:
         figures.append(("bits_ok", bits_ok))
         wl_times, lines = waves["wl"]
         if name == "sequence":
             figures.append(("hold_errors", hold_errors))
+            held, reason = held_excursion(ops, times, pins, vdd)
+            if held is None:
+                notes.append("no held_excursion_mv: " + reason)
+            else:
+                notes.append(f"largest Q move in a read of the held word in cycle {held[1]}")
+                figures.append(("held_excursion_mv", held[0] * 1e3))
         else:
             cs_times, selects = waves["cs"]
             if cs_times != wl_times:

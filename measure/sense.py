@@ -18,7 +18,7 @@ from measure import numbers
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 DECKS = [
-    ("read", "benches/sense_read.sp", ["split_mv", "bl_split_mv"]),
+    ("read", "benches/sense_read.sp", ["split_mv", "bl_split_mv", "qle_margin_ns"]),
     ("offset", "benches/sense_offset.sp", ["offset_mv"]),
 ]
 TIME = re.compile(r"^Total analysis time \(seconds\) = \S+\s*$", re.M)

@@ -128,6 +128,9 @@ def sequence():
     k = address(6, 0)
     low = word("0110")
     high = word("1001")
+    far, far_other, far_low = address(9, 3), address(12, 3), address(3, 3)
+    near, near_other, near_low = address(9, 0), address(12, 0), address(3, 0)
+    ones, zeros = word("1111"), word("0000")
     return [
         Cycle("W", a, low),
         Cycle("W", b, low),
@@ -161,6 +164,24 @@ def sequence():
         Cycle("W", e, high),
         Cycle("N", e, low, wen=0),
         Cycle("R", e),
+
+        # Reads of the word that Q holds: SO idles low, so an output latch that opens
+        # before SO has resolved pulls a held 1 low. Column 15 (A1:A0 = 3) is the
+        # slowest amplifier input, column 0 the nearest.
+        Cycle("W", far, ones),
+        Cycle("W", far_other, ones),
+        Cycle("W", near_other, ones),
+        Cycle("W", near, zeros),
+        Cycle("W", near_low, zeros),
+        Cycle("W", far_low, zeros),
+        Cycle("R", far),
+        Cycle("R", far),
+        Cycle("R", far_other),
+        Cycle("R", near_other),
+        Cycle("R", near),
+        Cycle("R", near_low),
+        Cycle("R", far_low),
+        Cycle("R", far_low),
     ]
 
 

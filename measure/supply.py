@@ -4,16 +4,21 @@ Run as ``python3 -m measure.supply power`` (or ``standby``) from the project roo
 after the deck. It reads from $SIGNOFF_DIR:
 
 - supply.txt: ``wrdata supply.txt i(vddm)`` with wr_vecnames and wr_singlescale set,
-- supply_window.txt: one line ``window START STOP`` in seconds, from ``echo``.
+- supply_window.txt: a line ``window START STOP`` in seconds, from ``echo``, and for
+  the power bench a second line ``cycles PERIOD KIND KIND ...``: the window is cut
+  into cycles of PERIOD seconds whose kinds repeat in that order.
 
 ngspice gives a source that delivers current a negative branch current, so the
 macro's current is minus the average of i(vddm). It is printed only when positive.
+The power bench also prints the mean charge of each kind of cycle (q_read_pc and
+q_write_pc for read and write), in pC.
 """
 
 import argparse
 import math
 import os
 import pathlib
+import re
 import sys
 
 from measure import numbers
@@ -57,19 +62,39 @@ def read_current(path):
     return times, currents
 
 
-def read_window(path):
+def read_window(path, mode):
+    """(start, stop, cycles): cycles is (period, kinds) for the power bench, else None."""
     if not path.is_file():
         raise SupplyError(f"{path}: missing")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) != 1:
-        raise SupplyError(f"{path}: expected one line 'window START STOP'")
+    expected = 2 if mode == "power" else 1
+    if len(lines) != expected:
+        raise SupplyError(f"{path}: expected {expected} lines, 'window START STOP'"
+                          + (" and 'cycles PERIOD KIND ...'" if expected == 2 else ""))
     words = lines[0].split()
     if len(words) != 3 or words[0] != "window":
         raise SupplyError(f"{path}:1: expected 'window START STOP', got {lines[0].strip()!r}")
     start, stop = (parse_float(word, path, 1) for word in words[1:])
     if stop <= start:
         raise SupplyError(f"{path}:1: window stops at or before its start")
-    return start, stop
+    if mode != "power":
+        return start, stop, None
+
+    words = lines[1].split()
+    if len(words) < 3 or words[0] != "cycles":
+        raise SupplyError(f"{path}:2: expected 'cycles PERIOD KIND ...', got {lines[1].strip()!r}")
+    period = parse_float(words[1], path, 2)
+    kinds = words[2:]
+    if not period > 0:
+        raise SupplyError(f"{path}:2: period {period:g} s is not positive")
+    for kind in kinds:
+        if not re.fullmatch(r"[a-z]+", kind):
+            raise SupplyError(f"{path}:2: cycle kind {kind!r} is not a lower-case word")
+    count = (stop - start) / period
+    if abs(count - round(count)) > 1e-6 or round(count) % len(kinds) or round(count) == 0:
+        raise SupplyError(f"{path}:2: the window holds {count:g} cycles, not a whole number "
+                          f"of {len(kinds)}-cycle groups")
+    return start, stop, (period, kinds)
 
 
 def interpolate(times, values, time):
@@ -97,11 +122,21 @@ def average(times, values, start, stop):
 
 def measure(mode, run_dir):
     times, currents = read_current(run_dir / DATA)
-    start, stop = read_window(run_dir / WINDOW)
+    start, stop, cycles = read_window(run_dir / WINDOW, mode)
     supply = -average(times, currents, start, stop)
     if not supply > 0:
         raise SupplyError(f"macro supply current {supply:.6g} A is not positive: source reversed or not the macro's")
-    return {FIGURES[mode]: supply * 1e6}
+    figures = {FIGURES[mode]: supply * 1e6}
+    if cycles:
+        period, kinds = cycles
+        charges = {kind: [] for kind in kinds}
+        for index in range(round((stop - start) / period)):
+            begin = start + index * period
+            charge = -average(times, currents, begin, begin + period) * period
+            charges[kinds[index % len(kinds)]].append(charge)
+        for kind in sorted(charges):
+            figures[f"q_{kind}_pc"] = sum(charges[kind]) / len(charges[kind]) * 1e12
+    return figures
 
 
 def main(argv=None):

@@ -17,6 +17,8 @@ EDGE = 0.1 * NS
 CLOCK_DELAY = 0.08 * NS
 WORDLINE_DELAY = 0.5 * NS
 SAE_DELAY = 1.0 * NS
+SO_DELAY = 0.6 * NS
+QLE_DELAY = 0.2 * NS
 SELECT_MOVE = 6.0 * NS
 SPLIT_CASE = ROOT / "tests" / "cases" / "readback_split.ops"
 
@@ -109,6 +111,24 @@ class Bench:
         self.signals["v(xdut.sae)"] = sae
         self.signals.update(lines)
 
+        # SO of a bit that reads 1 rises SO_DELAY after SAE and QLE follows it by
+        # QLE_DELAY; both fall at mid-cycle.
+        qle = [(0.0, 0.0)]
+        outputs = {bit: [(0.0, 0.0)] for bit in range(4)}
+        for cycle in self.ops.cycles:
+            if cycle.op != "R":
+                continue
+            fire = cycle.edge + CLOCK_DELAY + SAE_DELAY
+            step_to(qle, fire + SO_DELAY + QLE_DELAY, VDD)
+            step_to(qle, cycle.edge + 5 * NS, 0.0)
+            for bit in range(4):
+                if cycle.q[3 - bit] == "1":
+                    step_to(outputs[bit], fire + SO_DELAY, VDD)
+                    step_to(outputs[bit], cycle.edge + 5 * NS, 0.0)
+        self.signals["v(xdut.qle)"] = qle
+        for bit in range(4):
+            self.signals[f"v(xdut.so{bit})"] = outputs[bit]
+
     def pulse(self, name, start_ns, stop_ns, level):
         """Replace a signal by level between two times."""
         old = self.signals[name]
@@ -120,7 +140,7 @@ class Bench:
                   (stop + EDGE / 2, interpolate(old, stop + EDGE / 2))]
         self.signals[name] = before + middle + after
 
-    def write(self, folder, kinds=("pins", "wl", "cs", "split"), single_scale=True, end=None, drop=()):
+    def write(self, folder, kinds=("pins", "wl", "cs", "split", "stages"), single_scale=True, end=None, drop=()):
         folder = pathlib.Path(folder)
         end = self.end if end is None else end
         count = int(round(end / STEP))
@@ -171,6 +191,31 @@ def test_access_from_rising_edge_not_falling(tmp_path):
 def test_access_worst_read(tmp_path, times):
     result = figures(Bench(access=times), tmp_path, "access")
     assert result["t_access_ns"] == pytest.approx(2.6, abs=0.005)
+
+
+@pytest.mark.parametrize("times", [{2: 2.0, 3: 2.5, 6: 2.2}, {2: 2.2, 3: 2.5, 6: 2.0}])
+def test_stages_of_the_slowest_read_of_a_one(tmp_path, times):
+    # cycle 3 reads 0000 and is slowest, but its SO does not rise
+    result = figures(Bench(access=times), tmp_path, "access")
+    assert result["t_access_ns"] == pytest.approx(2.5, abs=0.005)
+    assert result["stage_clk_sae_ns"] == pytest.approx(1.0, abs=0.005)
+    assert result["stage_sae_so_ns"] == pytest.approx(0.6, abs=0.005)
+    assert result["stage_so_qle_ns"] == pytest.approx(0.2, abs=0.005)
+    assert result["stage_qle_q_ns"] == pytest.approx(0.4, abs=0.005)
+
+
+def test_stage_of_qle_before_so_is_negative(tmp_path):
+    bench = Bench(access=2.0)
+    bench.pulse("v(xdut.qle)", 31.5, 34.0, VDD)
+    result = figures(bench, tmp_path, "access")
+    assert result["stage_so_qle_ns"] < -0.1
+    assert result["stage_qle_q_ns"] > 0.4
+
+
+def test_missing_stages_file_fails(tmp_path):
+    Bench().write(tmp_path, kinds=("pins",))
+    with pytest.raises(readback.ReadbackError):
+        readback.measure("access", tmp_path, CASE, VDD)
 
 
 def test_checker_figures(tmp_path):
@@ -348,8 +393,11 @@ def test_cli_prints_figures(tmp_path):
     Bench(access=1.234).write(tmp_path)
     result = run_cli(tmp_path)
     assert result.returncode == 0
-    name, equals, value = result.stdout.split()
-    assert (name, equals) == ("t_access_ns", "=") and float(value) == pytest.approx(1.234, abs=0.005)
+    lines = result.stdout.splitlines()
+    assert [line.split()[0] for line in lines] == ["t_access_ns", "stage_clk_sae_ns", "stage_sae_so_ns",
+                                                   "stage_so_qle_ns", "stage_qle_q_ns"]
+    name, equals, value = lines[0].split()
+    assert equals == "=" and float(value) == pytest.approx(1.234, abs=0.005)
 
 
 def corrupt(tmp_path, kind, change):
@@ -433,3 +481,43 @@ def test_missing_ops_fails(tmp_path):
     Bench().write(tmp_path)
     result = run_cli(tmp_path, ops=tmp_path / "none.ops")
     assert result.returncode != 0 and result.stdout == ""
+
+
+# READS OF THE HELD WORD
+
+HELD_CASE = ROOT / "tests" / "cases" / "readback_held.ops"
+
+
+def test_held_reads_are_the_repeated_words():
+    ops = readback.read_ops(HELD_CASE)
+    assert [cycle.index for cycle in readback.held_reads(ops)] == [3, 6]
+
+
+def test_held_word_that_stays_put(tmp_path):
+    result = figures(Bench(HELD_CASE), tmp_path, "sequence", ops=HELD_CASE)
+    assert result["held_excursion_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("one_dip, zero_bump, worst", [(0.9, 0.1, 300.0), (1.1, 0.3, 300.0), (1.0, 0.05, 200.0)])
+def test_held_excursion_is_the_worst_move(tmp_path, one_dip, zero_bump, worst):
+    # Q3 dips from a held 1 in cycle 3, Q1 rises from a held 0 in cycle 6.
+    bench = Bench(HELD_CASE)
+    bench.pulse("v(q3)", 42.0, 42.5, one_dip)
+    bench.pulse("v(q1)", 72.0, 72.5, zero_bump)
+    result = figures(bench, tmp_path, "sequence", ops=HELD_CASE)
+    assert result["held_excursion_mv"] == pytest.approx(worst, abs=0.5)
+    assert result["bits_ok"] == 16
+
+
+def test_moves_outside_held_reads_do_not_count(tmp_path):
+    # a dip in the write of cycle 4 is a hold error, and cycle 5 reads a new word
+    bench = Bench(HELD_CASE)
+    bench.pulse("v(q2)", 52.0, 52.5, 1.0)
+    result = figures(bench, tmp_path, "sequence", ops=HELD_CASE)
+    assert result["held_excursion_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert result["hold_errors"] == 0
+
+
+def test_no_held_read_gives_no_excursion(tmp_path):
+    result = figures(Bench(), tmp_path, "sequence")
+    assert "held_excursion_mv" not in result and "bits_ok" in result

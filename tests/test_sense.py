@@ -10,7 +10,7 @@ from measure import sense
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-READ = "split_mv = 235.242\nbl_split_mv = 462.129\nTotal analysis time (seconds) = 7.5\n"
+READ = "split_mv = 235.242\nbl_split_mv = 462.129\nqle_margin_ns = 0.261\nTotal analysis time (seconds) = 7.5\n"
 OFFSET = "offset_mv = -12.104\nTotal analysis time (seconds) = 0.25\n"
 
 # Stands in for ngspice: prints the case's text for the deck it is given, exits with
@@ -60,7 +60,7 @@ def figures(result):
 
 @pytest.mark.parametrize("split, offset, ratio", [(235.242, -12.104, -0.0514534), (487.0, 40.0, 0.0821355)])
 def test_ratio_known_answer(tmp_path, split, offset, ratio):
-    result = run(tmp_path, read=f"split_mv = {split}\nbl_split_mv = 600\n", offset=f"offset_mv = {offset}\n")
+    result = run(tmp_path, read=f"split_mv = {split}\nbl_split_mv = 600\nqle_margin_ns = 0.2\n", offset=f"offset_mv = {offset}\n")
     assert result.returncode == 0, result.stderr
     values = figures(result)
     assert values["offset_per_split"] == pytest.approx(ratio, rel=1e-4)
@@ -70,8 +70,9 @@ def test_ratio_known_answer(tmp_path, split, offset, ratio):
 def test_all_figures_and_both_times(tmp_path):
     result = run(tmp_path)
     assert result.returncode == 0, result.stderr
-    assert list(figures(result)) == ["split_mv", "bl_split_mv", "offset_mv", "offset_per_split"]
+    assert list(figures(result)) == ["split_mv", "bl_split_mv", "qle_margin_ns", "offset_mv", "offset_per_split"]
     assert figures(result)["bl_split_mv"] == pytest.approx(462.129)
+    assert figures(result)["qle_margin_ns"] == pytest.approx(0.261)
     times = [line for line in result.stdout.splitlines() if line.startswith("Total analysis time")]
     assert times == ["Total analysis time (seconds) = 7.5", "Total analysis time (seconds) = 0.25"]
 
@@ -162,3 +163,15 @@ def test_missing_ngspice_fails(tmp_path):
 def test_missing_environment_fails(tmp_path, env):
     result = run(tmp_path, env_extra=env)
     assert result.returncode != 0 and result.stdout == ""
+
+
+@pytest.mark.parametrize("read", [
+    "split_mv = 235\nbl_split_mv = 462\n",                  # margin not printed
+    "split_mv = 235\nbl_split_mv = 462\nqle_margin_ns = 0.2.1\n",
+    "sense read: SO never rose after SAE\nsplit_mv = 235\nbl_split_mv = 462\n",
+])
+def test_missing_qle_margin_fails(tmp_path, read):
+    result = run(tmp_path, read=read)
+    assert result.returncode != 0
+    assert "qle_margin_ns" not in figures(result)
+    assert "sense:" in result.stderr

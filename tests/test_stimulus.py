@@ -218,10 +218,25 @@ def test_access_toggles_every_q_both_ways():
 
 
 def test_sequence_reads_each_toggle_every_bit():
-    cycles = stimulus.sequence()
-    assert len(cycles) <= 24
+    # up to the reads of the held word, which come last
+    cycles = stimulus.sequence()[:21]
     values = expected_reads(cycles)
+    assert len(values) == 10
     assert all(after == before ^ 0b1111 for before, after in zip(values, values[1:]))
+
+
+def test_sequence_reads_the_held_word_on_both_columns():
+    cycles = stimulus.sequence()
+    assert len(cycles) <= 36
+    values = stimulus.expected_q(cycles)
+    held = [(cycle.address & 3, value) for before, cycle, value, previous in
+            zip(cycles, cycles[1:], values[1:], values)
+            if cycle.op == "R" and previous == value]
+    for column in (3, 0):
+        for value in (0b1111, 0b0000):
+            assert (column, value) in held
+    rows = [cycle.address >> 2 for cycle in cycles[21:] if cycle.op == "R"]
+    assert len(set(rows)) >= 3
 
 
 def next_data_lands(memory, cycle, following):

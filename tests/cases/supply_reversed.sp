@@ -8,5 +8,6 @@ set wr_vecnames
 set wr_singlescale
 wrdata supply.txt i(vddm)
 echo "window 10e-9 90e-9" > supply_window.txt
+echo "cycles 10e-9 write read" >> supply_window.txt
 .endc
 .end

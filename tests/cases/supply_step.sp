@@ -9,5 +9,6 @@ set wr_vecnames
 set wr_singlescale
 wrdata supply.txt i(vddm)
 echo "window 20e-9 60e-9" > supply_window.txt
+echo "cycles 20e-9 write read" >> supply_window.txt
 .endc
 .end
