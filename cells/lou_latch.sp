@@ -21,7 +21,10 @@ XFN Q LEB X PW sg13_lv_nmos w=0.20u l=0.13u
 XFP Q LE X NW sg13_lv_pmos w=0.30u l=0.13u
 
 * ring ties
-* n+ ring 0.3 um wide round a 3.0 x 1.2 um well, 8.4 um long: 49 ohm
-XTN NW VDD ntap1 R=49 w=0.3u l=8.4u
-XTP PW VSS ptap1 R=49 w=0.3u l=8.4u
+* n+ ring 0.3 um wide round the 3.82 x 4.48 um well, 16.6 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 25 ohm
+XTN NW VDD ntap1 R=25 w=0.3u l=16.6u
+* p+ ring 0.3 um wide round the 3.82 x 3.02 um region, 13.7 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 31 ohm
+XTP PW VSS ptap1 R=31 w=0.3u l=13.7u
 .ends lou_latch
