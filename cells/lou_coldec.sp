@@ -43,7 +43,10 @@ XB3N CSB3 CS3 VSS PW sg13_lv_nmos w=1.00u l=0.13u
 XB3P CSB3 CS3 VDD NW sg13_lv_pmos w=2.00u l=0.13u
 
 * ring ties
-* n+ ring 0.3 um wide round a 12 x 1.6 um well, 27 um long: 16 ohm
-XTN NW VDD ntap1 R=16 w=0.3u l=27u
-XTP PW VSS ptap1 R=16 w=0.3u l=27u
+* n+ ring 0.3 um wide round the 13.62 x 3.56 um well, 34.4 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 12 ohm
+XTN NW VDD ntap1 R=12 w=0.3u l=34.4u
+* p+ ring 0.3 um wide round the 13.62 x 2.58 um region, 32.4 um long:
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) = 13 ohm
+XTP PW VSS ptap1 R=13 w=0.3u l=32.4u
 .ends lou_coldec

@@ -10,7 +10,7 @@ from tile_array import draw_cell
 from column_periphery import draw_lou_pre, TILE_X
 from group_periphery import draw_wdrv, draw_sa, draw_dout
 from slice_assembly import draw_slice, report
-from control_region import draw_latch
+from control_region import draw_latch, draw_coldec
 
 
 def main():
@@ -18,7 +18,7 @@ def main():
     tile = draw_cell()
     column, height = draw_lou_pre()
     blocks = [draw_wdrv(), draw_sa(), draw_dout()]
-    control = [draw_latch()]
+    control = [draw_coldec(), draw_latch()]
     slice_cell = draw_slice(tile, column, blocks[0], blocks[1])
     for cell in [tile, column] + blocks + control + [slice_cell]:
         options = pya.SaveLayoutOptions()

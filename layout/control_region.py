@@ -8,9 +8,131 @@ from primitives import *
 
 
 # COLUMN DECODER
+# Four select slices side by side, each a NAND2 chain N | A1x | M | A0x | VSS and an
+# inverter pair CS | N | VSS | CS | CSB over the same columns in both rows. The
+# address lines cross the middle on Metal3, N, CS and CSB on Metal2 columns, and
+# CS and CSB leave at the top edge on Metal2.
+
+CODER_WIDTH = 14.40
+SLICE_PITCH = 3.27
+ADDRESS_TRACKS = {"A0": 4.04, "A0B": 3.60, "A1": 3.16, "A1B": 2.72}
+
+
+def draw_coldec():
+    cell = layout.create_cell("lou_coldec")
+    devices = netlist("lou_coldec")
+    sizes = {name: values[4:] for name, values in devices.items()}
+    assert all(l == 0.13 for _, l in sizes.values()), "the rows are drawn for 0.13 um gates"
+    for select in range(4):
+        assert sizes[f"XN{select}A"] == sizes[f"XN{select}B"] == sizes["XN0A"]
+        assert sizes[f"XP{select}A"] == sizes[f"XP{select}B"] == sizes["XP0A"]
+        assert sizes[f"XS{select}N"] == sizes[f"XB{select}N"] == sizes["XS0N"]
+        assert sizes[f"XS{select}P"] == sizes[f"XB{select}P"] == sizes["XS0P"]
+    height = 7.66
+    y_n, y_p = 0.85, 4.79                     # NMOS and PMOS diffusion bottoms
+    near_n, far_n = 2.11, 2.52                # NMOS gate contacts, N and the rest
+    far_p, near_p = 4.12, 4.53                # PMOS gate contacts
+    w_nand, w_pull = sizes["XN0A"][0], sizes["XP0A"][0]
+    w_n, w_p = sizes["XS0N"][0], sizes["XS0P"][0]
+
+    def wire(metal, x1, y1, x2, y2, half=0.08):
+        box(cell, metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+    def gate_to(device, index, y):
+        """Poly from finger index to a contact at y, returning its x."""
+        left, right = spans(device)[index]
+        ends = device["poly"]
+        box(cell, "poly", left, min(y, ends[1]), right, max(y, ends[0]))
+        x = (left + right) / 2
+        poly_contact(cell, x, y)
+        box(cell, "m1", x - 0.13, y - 0.08, x + 0.13, y + 0.08)
+        return x
+
+    def column_via(x, y):
+        via(cell, "via1", x, y, along_x=False, below="square")
+
+    # address lines
+    for net, y in ADDRESS_TRACKS.items():
+        box(cell, "m3", 0.60, y - 0.105, CODER_WIDTH - 0.60, y + 0.105)
+        label(cell, "m3", net, 0.80, y)
+
+    for select in range(4):
+        origin = 0.90 + select * SLICE_PITCH
+        nand_n = transistor(cell, "nmos", 2 * w_nand, 0.13, origin - 0.15, y_n, ng=2)
+        nand_p = transistor(cell, "pmos", 2 * w_pull, 0.13, origin - 0.15, y_p, ng=2)
+        inverters_n = transistor(cell, "nmos", 2 * w_n, 0.13, origin + 1.59, y_n, ng=2)
+        inverters_p = transistor(cell, "pmos", 2 * w_p, 0.13, origin + 1.59, y_p, ng=2)
+        n_x, m_x, vss_x = nand_n["pads"]
+        cs_x, rail_x, csb_x = inverters_n["pads"]
+        link_x = vss_x + 0.255                # N column between the chains
+
+        # NAND inputs, the series device next to N on the first finger
+        for index, device in enumerate((f"XN{select}A", f"XN{select}B")):
+            net = devices[device][1]
+            x = gate_to(nand_n, index, far_n)
+            assert gate_to(nand_p, index, far_p) == x
+            for y in (far_n, far_p):
+                via(cell, "via1", x, y, below="square")
+            track = ADDRESS_TRACKS[net]
+            box(cell, "m2", x - 0.105, far_n, x + 0.105, far_p)
+            via(cell, "via2", x, track, below=None)
+
+        # N on the near lines of both rows and the column between the chains
+        gate_to(inverters_n, 0, near_n)
+        gate_to(inverters_p, 0, near_p)
+        wire("m1", n_x, near_n, sum(spans(inverters_n)[0]) / 2, near_n)
+        box(cell, "m1", n_x - 0.08, y_n + w_nand - 0.10, n_x + 0.08, near_n)
+        wire("m1", n_x, near_p, sum(spans(inverters_p)[0]) / 2, near_p)
+        box(cell, "m1", vss_x - 0.08, near_p, link_x + 0.105, near_p + 0.145)
+        for x in (n_x, vss_x):
+            box(cell, "m1", x - 0.08, near_p, x + 0.08, y_p + 0.10)
+        for y in (near_n, near_p):
+            via(cell, "via1", link_x, y, along_x=False)
+        wire("m2", link_x, near_n, link_x, near_p, 0.105)
+
+        # CS to the second inverter on the far lines, CS and CSB up to the top
+        for device, y in ((inverters_n, far_n), (inverters_p, far_p)):
+            x = gate_to(device, 1, y)
+            wire("m1", cs_x, y, x, y)
+            via(cell, "via1", cs_x, y)
+        for x in (cs_x, csb_x):
+            column_via(x, y_n + 0.50)
+            column_via(x, y_p + 0.50)
+            box(cell, "m2", x - 0.105, y_n + 0.35, x + 0.105, height)
+        label(cell, "m2", f"CS{select}", cs_x, height - 0.10)
+        label(cell, "m2", f"CSB{select}", csb_x, height - 0.10)
+
+        # one address input per slice, up from the bottom edge
+        net = list(ADDRESS_TRACKS)[select]
+        track = ADDRESS_TRACKS[net]
+        box(cell, "m2", rail_x - 0.105, 0.0, rail_x + 0.105, track + 0.145)
+        via(cell, "via2", rail_x, track, below=None)
+        label(cell, "m2", net, rail_x, 0.10)
+
+        # rails
+        for x in (vss_x, rail_x):
+            box(cell, "m1", x - 0.08, 0.43, x + 0.08, y_n + 0.10)
+        for x, top in ((m_x, y_p + w_pull), (rail_x, y_p + w_p)):
+            box(cell, "m1", x - 0.08, top - 0.10, x + 0.08, 7.25)
+        ring_tie(cell, (origin + 1.00,), 0.35)
+        ring_tie(cell, (origin + 0.75,), 7.27)
+
+    # RINGS AND LINES
+    ring(cell, "p", 0.24, 0.20, CODER_WIDTH - 0.24, 3.08)
+    ring(cell, "n", 0.24, 3.56, CODER_WIDTH - 0.24, 7.42)
+    box(cell, "nwell", 0.0, 3.32, CODER_WIDTH, height)
+    box(cell, "psd", 0.57, 3.89, CODER_WIDTH - 0.57, 7.09)
+    for net, y1, y2 in (("VSS", 0.20, 0.44), ("VDD", 7.15, 7.39)):
+        box(cell, "m3", 0.0, y1, CODER_WIDTH, y2)
+        label(cell, "m3", net, 0.60, (y1 + y2) / 2)
+    return cell
 
 
 # INPUT LATCH
+# One NMOS diffusion and the PMOS devices above it share the pad columns. XFP and
+# the enable inverter are stacked outside the rows on the gate lines they share.
+# LE, VDD and VSS run on Metal3 across the width, so copies abut side by side,
+# plain or mirrored. D enters at the bottom and Q and QB leave at the top on Metal2.
 
 LATCH_WIDTH = 4.60
 
