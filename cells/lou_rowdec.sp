@@ -187,8 +187,12 @@ XR15DN WL15 G15 VSS PW sg13_lv_nmos w=1.20u l=0.13u
 XR15DP WL15 G15 VDD NW sg13_lv_pmos w=2.40u l=0.13u
 
 * RING TIES
-* The decoder is a 30 um tall strip beside the array, one well each side:
-* n+ ring 0.3 um wide round a 30 x 4 um well, 68 um long: 6 ohm
-XTN NW VDD ntap1 R=6 w=0.3u l=68u
-XTP PW VSS ptap1 R=6 w=0.3u l=68u
+* Rows are mirrored in pairs, so each row pair has its own n-well and facing rows
+* share a p-region. 12 n+ rings 0.3 um wide round 5.10 x 3.15 um wells, 16.5 um
+* each, and 13 p+ rings, 11 round 5.10 x 3.95 um regions (18.1 um) and the two at
+* the ends round 5.10 x 2.37 um (14.9 um): 198 and 229 um in all. The strips narrow
+* to 0.15 um under the gate columns.
+* R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4) over the total length
+XTN NW VDD ntap1 R=2.1 w=0.3u l=198u
+XTP PW VSS ptap1 R=1.9 w=0.3u l=229u
 .ends lou_rowdec
