@@ -11,6 +11,7 @@ from column_periphery import draw_lou_pre, TILE_X
 from group_periphery import draw_wdrv, draw_sa, draw_dout
 from slice_assembly import draw_slice, report
 from control_region import draw_latch, draw_coldec
+from row_decoder import draw_rowdec
 
 
 def main():
@@ -20,12 +21,13 @@ def main():
     blocks = [draw_wdrv(), draw_sa(), draw_dout()]
     control = [draw_coldec(), draw_latch()]
     slice_cell = draw_slice(tile, column, blocks[0], blocks[1])
-    for cell in [tile, column] + blocks + control + [slice_cell]:
+    rowdec = draw_rowdec()
+    for cell in [tile, column] + blocks + control + [slice_cell, rowdec]:
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
     print(f"lou_pre: {TILE_X[1] - TILE_X[0]:.2f} x {height:.2f} um")
-    for cell in blocks + control:
+    for cell in blocks + control + [rowdec]:
         size = cell.dbbox()
         print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
     report(tile, slice_cell)
