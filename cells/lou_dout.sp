@@ -2,12 +2,15 @@
 .subckt lou_dout SO QLE Q VDD VSS
 
 * enable complement
-XEN QLEB QLE VSS PW sg13_lv_nmos w=0.30u l=0.13u
-XEP QLEB QLE VDD NW sg13_lv_pmos w=0.60u l=0.13u
+* 0.40/0.80 and the input gate's 0.80 PMOS: a 1 passes through the PMOS, so QLEB's
+* fall and X's rise set the read's last stage; with the drawn wires on X, Y and QLEB
+* they took QLE to Q from 0.41 to 0.38 ns at ss and 125 C (extracted)
+XEN QLEB QLE VSS PW sg13_lv_nmos w=0.40u l=0.13u
+XEP QLEB QLE VDD NW sg13_lv_pmos w=0.80u l=0.13u
 
 * input gate
 XGN SO QLE X PW sg13_lv_nmos w=0.40u l=0.13u
-XGP SO QLEB X NW sg13_lv_pmos w=0.60u l=0.13u
+XGP SO QLEB X NW sg13_lv_pmos w=0.80u l=0.13u
 
 * storage
 XB0N Y X VSS PW sg13_lv_nmos w=0.40u l=0.13u
