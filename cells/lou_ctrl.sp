@@ -108,15 +108,18 @@ XSEIP SAE SEI VDD NW sg13_lv_pmos w=3.00u l=0.13u
 
 * OUTPUT LATCH ENABLE
 * QLE = RD & CLK & SAE delayed by four inverters & DNB. SO idles low, so QLE must
-* wait until SO has resolved, or a 1 read after a 1 pulses Q low.
+* wait until SO has resolved, or a 1 read after a 1 pulses Q low. The delay is four
+* long-channel inverters rather than completion detection on SO and SOB, which would
+* bring eight lines and a 4-input gate from the bit groups: at ss and 125 C it keeps
+* QLE 50 ps behind the slowest amplifier over mismatch.
 XQD1N SD1 SAE VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XQD1P SD1 SAE VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XQD2N SD2A SD1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XQD2P SD2A SD1 VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XQD3N SD3 SD2A VSS PW sg13_lv_nmos w=0.30u l=0.13u
-XQD3P SD3 SD2A VDD NW sg13_lv_pmos w=0.60u l=0.13u
-XQD4N SD2 SD3 VSS PW sg13_lv_nmos w=0.30u l=0.13u
-XQD4P SD2 SD3 VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XQD3N SD3 SD2A VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XQD3P SD3 SD2A VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XQD4N SD2 SD3 VSS PW sg13_lv_nmos w=0.30u l=0.40u
+XQD4P SD2 SD3 VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XQLN QLI RD QLM1 PW sg13_lv_nmos w=1.00u l=0.13u
 XQLN2 QLM1 SD2 QLM2 PW sg13_lv_nmos w=1.00u l=0.13u
 XQLN3 QLM2 CLK QLM3 PW sg13_lv_nmos w=1.00u l=0.13u
