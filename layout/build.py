@@ -10,6 +10,7 @@ from tile_array import draw_cell
 from column_periphery import draw_lou_pre, TILE_X
 from group_periphery import draw_wdrv, draw_sa, draw_dout
 from slice_assembly import draw_slice, report
+from control_region import draw_ctrl
 
 
 def main():
@@ -17,13 +18,14 @@ def main():
     tile = draw_cell()
     column, height = draw_lou_pre()
     blocks = [draw_wdrv(), draw_sa(), draw_dout()]
+    control = [draw_ctrl()]
     slice_cell = draw_slice(tile, column, blocks[0], blocks[1])
-    for cell in [tile, column] + blocks + [slice_cell]:
+    for cell in [tile, column] + blocks + control + [slice_cell]:
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, f"{cell.name}.gds"), options)
     print(f"lou_pre: {TILE_X[1] - TILE_X[0]:.2f} x {height:.2f} um")
-    for cell in blocks:
+    for cell in blocks + control:
         size = cell.dbbox()
         print(f"{cell.name}: {size.width():.2f} x {size.height():.2f} um")
     report(tile, slice_cell)
