@@ -174,14 +174,14 @@ XLEP LE CLK LEM NW sg13_lv_pmos w=4.00u l=0.13u
 XLEP2 LEM C3 VDD NW sg13_lv_pmos w=4.00u l=0.13u
 
 * RING TIES
-* Rings 0.3 um wide, R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4). The two n-wells both tie
-* the one bulk node NW, and the two p-regions PW.
-* n+ rings of the lower two row pairs, sharing a bar, 113.6 um long: 3.7 ohm
-XTN NW VDD ntap1 R=3.7 w=0.3u l=113.6u
-* n+ ring of the top row pair, 74.3 um long: 5.7 ohm
-XTN2 NW VDD ntap1 R=5.7 w=0.3u l=74.3u
-* p+ ring of the bottom row pair, 73.5 um long: 5.8 ohm
-XTP PW VSS ptap1 R=5.8 w=0.3u l=73.5u
-* p+ rings of the upper two row pairs, sharing a bar, 112.0 um long: 3.8 ohm
-XTP2 PW VSS ptap1 R=3.8 w=0.3u l=112.0u
+* Rings 0.3 um wide, R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4). Both n-wells tie the one
+* bulk node NW, and both p-regions PW.
+* n+ rings of the lower two row pairs, sharing a bar, 103.8 um long: 4.1 ohm
+XTN NW VDD ntap1 R=4.1 w=0.3u l=103.8u
+* n+ ring of the top row pair, 67.8 um long: 6.3 ohm
+XTN2 NW VDD ntap1 R=6.3 w=0.3u l=67.8u
+* p+ ring of the bottom row pair, 67.0 um long: 6.3 ohm
+XTP PW VSS ptap1 R=6.3 w=0.3u l=67.0u
+* p+ rings of the upper two row pairs, sharing a bar, 102.2 um long: 4.2 ohm
+XTP2 PW VSS ptap1 R=4.2 w=0.3u l=102.2u
 .ends lou_ctrl

@@ -12,29 +12,26 @@ from primitives import *
 # columns are its pads at their pitch plus a gate column, Metal2 from each signal
 # pin to its net's Metal3 track. Gates are contacted on the channel side of each row
 # and jog on Metal1 to a column free of signal pads. Rails leave the rows outward on
-# Metal1. Nets between pairs rise on Metal2 columns right of the rings.
+# Metal1. Nets between pairs rise on Metal4.
 
 CTRL_PAIRS = [
     # clock and sense delays, mode and latch enable
     ["XD1AN", "XD1BN", "XD2AN", "XD2BN", "XD3AN", "XD3BN", "XLEN", "XLEN2",
      "XS1N", "XS2N", "XS3N", "XS4N", "XS5N", "XS6N", "XS7N", "XS8N",
-     "XWIN", "XRDNA", "XRDNB", "XWRNA", "XWRNB"],
+     "XRDNA", "XRDNB", "XWRNA", "XWRNB", "XQD1N", "XQD2N"],
     # sense enable, output latch enable and read end
-    ["XSEN", "XSEN2", "XSEN3", "XSEN4", "XSEIN", "XQD1N", "XQD2N", "XQD3N", "XQD4N",
+    ["XSEN", "XSEN2", "XSEN3", "XSEN4", "XSEIN", "XQD3N", "XQD4N",
      "XQLN", "XQLN2", "XQLN3", "XQLN4", "XQLIN", "XKD1N", "XKD2N",
      "XDLN", "XDLN2", "XDLN3", "XDIN", "XDD1N", "XDD2N"],
     # precharge, wordline and write enables
     ["XWD1N", "XWD2N", "XWD3N", "XWON", "XWON2",
      "XWLN", "XWLN2", "XWLN3", "XWB1N", "XWB2N",
      "XPON", "XPON2", "XPON3", "XPAN", "XPAN2", "XPB1N", "XPB2N",
-     "XWEN", "XWEN2", "XWEIN"],
+     "XWEN", "XWEN2", "XWEIN", "XWIN"],
 ]
 CTRL_INPUTS = ("CLK", "CENL", "WENL", "LE")      # on Metal3 at the left edge
 CTRL_OUTPUTS = ("PCHB", "WE", "SAE", "QLE")      # on Metal3 at the right edge
 CTRL_FINGER = {"nmos": 0.80, "pmos": 1.20}       # widest finger of each row
-# Their gate would cross a series node's Metal2 on a shared column, so it takes a
-# column free of signal pads.
-CTRL_OWN_GATE = ("XRDNB", "XSEN2", "XQLN2")
 
 
 def ctrl_partner(devices, name, used):
@@ -56,10 +53,27 @@ def ctrl_fingers(model, w):
 
 
 def draw_ctrl():
+    """Drawn again with a slot's gate on a column of its own wherever, on a column
+    shared with a series node, its Metal2 would meet the node's."""
+    own = set()
+    while True:
+        try:
+            return draw_ctrl_once(own)
+        except CtrlCrossing as crossing:
+            layout.delete_cell(crossing.cell.cell_index())
+            own.add(crossing.slot)
+
+
+class CtrlCrossing(Exception):
+    def __init__(self, cell, slot):
+        super().__init__(slot)
+        self.cell, self.slot = cell, slot
+
+
+def draw_ctrl_once(own):
     cell = layout.create_cell("lou_ctrl")
     devices = netlist("lou_ctrl")
     rails = ("VSS", "VDD")
-    wide_n, wide_p = CTRL_FINGER["nmos"], CTRL_FINGER["pmos"]
     used = set()
 
     # nets on NMOS pads alone and on PMOS pads alone, which may share a gate column
@@ -78,7 +92,6 @@ def draw_ctrl():
         slots = []
         for name_n in names:
             name_p = ctrl_partner(devices, name_n, used)
-            assert name_p not in used, name_p
             used |= {name_n, name_p}
             slot = {"names": (name_n, name_p), "gate": devices[name_n][1]}
             l = devices[name_n][5]
@@ -92,15 +105,15 @@ def draw_ctrl():
                     count = ctrl_fingers(model[8:], w)
                     ends = (drain, source) if flip else (source, drain)
                     rows.append((name, count, [None] * offset + [ends[index % 2] for index in range(count + 1)]))
-                width = max(len(rows[0][2]), len(rows[1][2]))
+                size = max(len(rows[0][2]), len(rows[1][2]))
                 columns = [[row[2][index] if index < len(row[2]) else None for row in rows]
-                           for index in range(width)]
+                           for index in range(size)]
                 clash = sum(1 for a, b in columns if a not in (None, *rails)
                             and b not in (None, *rails) and a != b)
-                shared = () if name_n in CTRL_OWN_GATE else (*only_n, *only_p)
+                shared = () if name_n in own else (*only_n, *only_p)
                 free = [index for index, (a, b) in enumerate(columns)
                         if a in (None, *rails, *shared) and b in (None, *rails, *shared)]
-                options.append((clash, width + (0 if free else 1), abs(shift), rows, columns, free))
+                options.append((clash, size + (0 if free else 1), abs(shift), rows, columns, free))
             clash, _, _, rows, columns, free = min(options, key=lambda option: option[:3])
             assert clash == 0, f"{name_n}/{name_p}: two signal nets on one column"
             slot["rows"], slot["columns"] = rows, columns
@@ -110,7 +123,7 @@ def draw_ctrl():
 
     # COLUMNS
     # pads at their pitch, a gate column 0.51 past the last pad if none is free
-    left = 1.90
+    left = 1.40
     for slots in pairs:
         x = left
         for slot in slots:
@@ -121,16 +134,15 @@ def draw_ctrl():
     ring_left, ring_right = left - 0.85, max(slot["x"][-1] for slots in pairs for slot in slots) + 0.85
 
     # PINS
-    # (net, x, row, y) in the pair's own y, the NMOS row at the bottom
+    # (net, x, row), the NMOS row first
     pins = []
     for slots in pairs:
         found = []
         for slot in slots:
             x_gate = slot["x"][slot["gate_column"]]
-            found += [(slot["gate"], x_gate, 0, "gate"), (slot["gate"], x_gate, 1, "gate")]
+            found += [(slot["gate"], x_gate, 0), (slot["gate"], x_gate, 1)]
             for row, (name, count, nets) in enumerate(slot["rows"]):
-                finger = devices[name][4] / count
-                found += [(net, slot["x"][index], row, finger / 2) for index, net in enumerate(nets)
+                found += [(net, slot["x"][index], row) for index, net in enumerate(nets)
                           if net not in (None, *rails)]
         pins.append(found)
     homes = {}
@@ -138,8 +150,17 @@ def draw_ctrl():
         for net, *_ in found:
             homes.setdefault(net, set()).add(index)
     spread = sorted(net for net, found in homes.items() if len(found) > 1 or net == "WLEN")
-    feeds = {net: ring_right + 0.45 + index * 0.51 for index, net in enumerate(spread)}
-    width = ring_right + 0.45 + len(spread) * 0.51 - 0.51 + 0.45
+
+    # Metal4 feeds 0.51 apart, each near its net's middle pin and clear of its vias
+    feeds = {}
+    for net in spread:
+        xs = sorted(x for found in pins for other, x, _ in found if other == net)
+        candidates = sorted((round(ring_left + 1.2 + step * 0.05, 3) for step in
+                             range(int((ring_right - ring_left - 1.8) / 0.05))),
+                            key=lambda x: abs(x - xs[len(xs) // 2]))
+        feeds[net] = next(x for x in candidates if all(abs(x - other) >= 0.51 for other in feeds.values())
+                          and all(abs(x - pin) >= 0.30 for pin in xs))
+    width = ring_right + 0.55
 
     # TRACKS
     # left edge first in three bands: nets on NMOS pins alone, on both rows, on PMOS
@@ -147,7 +168,7 @@ def draw_ctrl():
     plans = []
     for index, found in enumerate(pins):
         places, bands = {}, {}
-        for net, x, row, _ in found:
+        for net, x, row in found:
             places.setdefault(net, set()).add(round(x, 3))
             bands.setdefault(net, set()).add(row)
         tracks = {}
@@ -165,10 +186,12 @@ def draw_ctrl():
                 if net in CTRL_OUTPUTS and min(homes[net]) == index:
                     xs.add(width)
                 if len(xs) > 1:
-                    intervals.append((min(xs), max(xs), net))
+                    start, end = max(min(xs) - 0.145, 0.0), min(max(xs) + 0.145, width)
+                    grow = max(0.70 - (end - start), 0.0) / 2
+                    intervals.append((start - grow, end + grow, net))
             for start, end, net in sorted(intervals):
                 for track, last in enumerate(ends):
-                    if start >= last + 0.51:
+                    if start >= last + 0.21:
                         break
                 else:
                     track = len(ends)
@@ -179,34 +202,35 @@ def draw_ctrl():
         plans.append((tracks, counts, bands))
 
     # HEIGHTS
-    # tracks from 0.60 up, 0.42 apart in a band and 0.50 across bands; the channel
-    # between the rows stretches to hold them
+    # NMOS-only tracks from 0.66 up, PMOS-only ones from the top down, 0.42 apart, and
+    # the tracks on both rows between them, 0.50 clear of either. Those sit 0.50 clear
+    # of series nodes' pins where they can, so gates may share the nodes' columns.
     base = 0.0
     for index, (tracks, counts, bands) in enumerate(plans):
-        levels, y = [], 0.66 - 0.50
-        for band in (0, 1, 2):
-            for track in range(counts[band]):
-                y += 0.42 if track else 0.50
-                levels.append(y)
-        height = max(5.73, y + 0.66)
-        offsets = [sum(counts[:band]) for band in (0, 1, 2)]
-        rows = {"base": base, "height": height, "mirror": index % 2 == 1,
-                "y": {net: levels[offsets[band] + track] for net, (band, track, *_) in tracks.items()}}
-        plans[index] = (tracks, rows)
+        low, middle, high = [0.42 * (count - 1) if count else -0.50 for count in counts]
+        height = max(5.48, 0.66 + low + middle + high + 1.00 + 0.66)
+        start = min(max((1.55 + height - 1.95 - middle) / 2, 0.66 + low + 0.50),
+                    height - 0.66 - high - 0.50 - middle)
+        levels = ([0.66 + 0.42 * track for track in range(counts[0])],
+                  [start + 0.42 * track for track in range(counts[1])],
+                  [height - 0.66 - high + 0.42 * track for track in range(counts[2])])
+        frame = {"base": base, "height": height, "mirror": index % 2 == 1,
+                "y": {net: levels[band][track] for net, (band, track, *_) in tracks.items()}, "global": {}}
+        plans[index] = (tracks, frame)
         base += height - 0.30
     top = base + 0.30
 
     # ROWS
     rails_at, drops = {}, set()
-    for slots, (tracks, rows) in zip(pairs, plans):
-        height, mirror = rows["height"], rows["mirror"]
-        y_n, y_gn, p_top = 0.65, 1.80, 2.40          # NMOS row, its gate contacts, p+ ring top
+    for slots, (tracks, frame) in zip(pairs, plans):
+        height, mirror = frame["height"], frame["mirror"]
+        y_n, y_gn, p_top = 0.65, 1.75, 2.30          # NMOS row, its gate contacts, p+ ring top
         y_p = height - 1.85                           # PMOS row
-        y_gp, n_bottom = y_p - 0.35, y_p - 0.95
+        y_gp, n_bottom = y_p - 0.30, y_p - 0.85
         assert n_bottom - p_top >= 0.48 - 1e-6
 
-        def at(y, rows=rows):
-            return rows["base"] + (rows["height"] - y if rows["mirror"] else y)
+        def at(y):
+            return frame["base"] + (height - y if mirror else y)
 
         def put(name, x1, y1, x2, y2):
             box(cell, name, x1, at(y1), x2, at(y2))
@@ -231,7 +255,7 @@ def draw_ctrl():
                 centre = min((sum(span) / 2 for span in fingers), key=lambda x: abs(x - x_gate))
                 poly_contact(cell, centre, at(contact))
                 put("m1", min(centre, x_gate) - 0.13, contact - 0.08, max(centre, x_gate) + 0.13, contact + 0.08)
-                via(cell, "via1", x_gate, at(contact), along_x=False, below="square", above=None)
+                via(cell, "via1", x_gate, at(contact), below="tight", above=None)
                 points.setdefault((x_gate, gate), []).append(contact)
 
                 # rails out to the rings, signal pads up to Metal2
@@ -251,27 +275,34 @@ def draw_ctrl():
         columns = {}
         for (x, net), ys in points.items():
             if net in tracks:
-                ys = ys + [rows["y"][net]]
-                via(cell, "via2", x, at(rows["y"][net]), below=None, above=None)
+                ys = ys + [frame["y"][net]]
+                via(cell, "via2", x, at(frame["y"][net]), below=None, above=None)
             assert len(ys) > 1, f"{net} has one pin"
             low, high = min(ys) - 0.145, max(ys) + 0.145
             if high - low < 0.70:
+                # lengthened outward for the minimum area, clear of the ring ties
                 if low < height / 2:
+                    low = max(high - 0.70, 0.51)
                     high = low + 0.70
                 else:
+                    high = min(low + 0.70, height - 0.51)
                     low = high - 0.70
             put("m2", x - 0.105, low, x + 0.105, high)
             columns.setdefault(round(x, 3), []).append((low, high, net))
         for x, found in columns.items():
             found.sort()
             for (_, high, net), (low, _, other) in zip(found, found[1:]):
-                assert low - high >= 0.21 - 1e-6, f"{net} and {other} overlap at x={x}"
+                if low - high < 0.21 - 1e-6:
+                    sharing = [slot["names"][0] for slot in slots if slot["gate"] in (net, other)
+                               and round(slot["x"][slot["gate_column"]], 3) == x]
+                    assert sharing, f"{net} and {other} overlap at x={x}"
+                    raise CtrlCrossing(cell, sharing[0])
 
         # Metal3 tracks
         for net, (band, track, start, end) in tracks.items():
-            y = rows["y"][net]
-            put("m3", max(start - 0.145, 0.0), y - 0.105, min(end + 0.145, width), y + 0.105)
-            rows.setdefault("global", {})[net] = at(y)
+            y = frame["y"][net]
+            put("m3", start, y - 0.105, end, y + 0.105)
+            frame["global"][net] = at(y)
 
         # rings
         ring(cell, "p", ring_left, min(at(0.0), at(p_top)), ring_right, max(at(0.0), at(p_top)))
@@ -283,17 +314,17 @@ def draw_ctrl():
 
     # FEEDS AND PORTS
     for net, x in feeds.items():
-        ys = [rows["global"][net] for _, rows in plans if net in rows.get("global", {})]
+        ys = [frame["global"][net] for _, frame in plans if net in frame["global"]]
         for y in ys:
-            via(cell, "via2", x, y, below=None, above=None)
-        box(cell, "m2", x - 0.105, min(ys) - 0.145, x + 0.105, top if net == "WLEN" else max(ys) + 0.145)
-    label(cell, "m2", "WLEN", feeds["WLEN"], top - 0.15)
+            via(cell, "via3", x, y, below=None, above=None)
+        box(cell, "m4", x - 0.105, min(ys) - 0.145, x + 0.105, top if net == "WLEN" else max(ys) + 0.145)
+    label(cell, "m4", "WLEN", feeds["WLEN"], top - 0.15)
     for net in CTRL_INPUTS + CTRL_OUTPUTS:
-        rows = plans[min(homes[net])][1]
-        label(cell, "m3", net, 0.15 if net in CTRL_INPUTS else width - 0.15, rows["global"][net])
+        frame = plans[min(homes[net])][1]
+        label(cell, "m3", net, 0.15 if net in CTRL_INPUTS else width - 0.15, frame["global"][net])
 
     # SUPPLIES
-    # a Metal3 line over every outer ring bar, VSS and VDD joined on Metal2 at the left
+    # a Metal3 line over every outer ring bar, VSS and VDD joined on Metal4 at the left
     # ties about 2.5 um apart, clear of the rails' drops to the rings
     ties = []
     for step in range(int((ring_right - ring_left - 1.0) / 0.05)):
@@ -304,11 +335,11 @@ def draw_ctrl():
         ring_tie(cell, ties, y)
         box(cell, "m3", 0.0, y - 0.12, width, y + 0.12)
         label(cell, "m3", net, 0.15, y)
-    for net, x in (("VSS", 0.30), ("VDD", 0.75)):
+    for net, x in (("VSS", ring_left + 0.15), ("VDD", ring_left + 0.60)):
         ys = [y for y, found in rails_at.items() if found == net]
         for y in ys:
-            via(cell, "via2", x, y, below=None, above=None)
-        box(cell, "m2", x - 0.105, min(ys) - 0.145, x + 0.105, max(ys) + 0.145)
+            via(cell, "via3", x, y, below=None, above=None)
+        box(cell, "m4", x - 0.105, min(ys) - 0.145, x + 0.105, max(ys) + 0.145)
     return cell
 
 
