@@ -317,8 +317,8 @@ def draw_ctrl_once(own):
         ys = [frame["global"][net] for _, frame in plans if net in frame["global"]]
         for y in ys:
             via(cell, "via3", x, y, below=None, above=None)
-        box(cell, "m4", x - 0.105, min(ys) - 0.145, x + 0.105, top if net == "WLEN" else max(ys) + 0.145)
-    label(cell, "m4", "WLEN", feeds["WLEN"], top - 0.15)
+        box(cell, "m4", x - 0.105, min(ys) - 0.145, x + 0.105, top + 0.24 if net == "WLEN" else max(ys) + 0.145)
+    label(cell, "m4", "WLEN", feeds["WLEN"], top + 0.09)
     for net in CTRL_INPUTS + CTRL_OUTPUTS:
         frame = plans[min(homes[net])][1]
         label(cell, "m3", net, 0.15 if net in CTRL_INPUTS else width - 0.15, frame["global"][net])
