@@ -24,8 +24,8 @@ CTRL_PAIRS = [
      "XQLN", "XQLN2", "XQLN3", "XQLN4", "XQLIN", "XKD1N", "XKD2N",
      "XDLN", "XDLN2", "XDLN3", "XDIN", "XDD1N", "XDD2N"],
     # precharge, wordline and write enables
-    ["XWD1N", "XWD2N", "XWD3N", "XWON", "XWON2",
-     "XWLN", "XWLN2", "XWLN3", "XWB1N", "XWB2N",
+    ["XWLN", "XWLN2", "XWLN3", "XWB1N", "XWB2N",
+     "XWD1N", "XWD2N", "XWD3N", "XWON", "XWON2",
      "XPON", "XPON2", "XPON3", "XPAN", "XPAN2", "XPB1N", "XPB2N",
      "XWEN", "XWEN2", "XWEIN", "XWIN"],
 ]
@@ -123,7 +123,7 @@ def draw_ctrl_once(own):
 
     # COLUMNS
     # pads at their pitch, a gate column 0.51 past the last pad if none is free
-    left = 1.40
+    left = 1.30
     for slots in pairs:
         x = left
         for slot in slots:
@@ -131,7 +131,7 @@ def draw_ctrl_once(own):
             if slot["gate_column"] == len(slot["columns"]):
                 slot["x"].append(slot["x"][-1] + 0.51)
             x = slot["x"][-1] + 0.51
-    ring_left, ring_right = left - 0.85, max(slot["x"][-1] for slots in pairs for slot in slots) + 0.85
+    ring_left, ring_right = left - 0.75, max(slot["x"][-1] for slots in pairs for slot in slots) + 0.75
 
     # PINS
     # (net, x, row), the NMOS row first
