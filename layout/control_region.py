@@ -1,8 +1,6 @@
 """Control region, lower left under the row decoder: the control's timing, the column
 decoder and the input latches."""
 
-import itertools
-
 from primitives import *
 
 
@@ -15,7 +13,7 @@ from primitives import *
 # Metal1. Nets between pairs rise on Metal4.
 
 CTRL_PAIRS = [
-    # clock and sense delays, mode and latch enable
+    # clock and sense delays, mode, latch enable, the first half of the QLE delay
     ["XD1AN", "XD1BN", "XD2AN", "XD2BN", "XD3AN", "XD3BN", "XLEN", "XLEN2",
      "XS1N", "XS2N", "XS3N", "XS4N", "XS5N", "XS6N", "XS7N", "XS8N",
      "XRDNA", "XRDNB", "XWRNA", "XWRNB", "XQD1N", "XQD2N"],
@@ -23,7 +21,7 @@ CTRL_PAIRS = [
     ["XSEN", "XSEN2", "XSEN3", "XSEN4", "XSEIN", "XQD3N", "XQD4N",
      "XQLN", "XQLN2", "XQLN3", "XQLN4", "XQLIN", "XKD1N", "XKD2N",
      "XDLN", "XDLN2", "XDLN3", "XDIN", "XDD1N", "XDD2N"],
-    # precharge, wordline and write enables
+    # wordline, precharge and write enables
     ["XWLN", "XWLN2", "XWLN3", "XWB1N", "XWB2N",
      "XWD1N", "XWD2N", "XWD3N", "XWON", "XWON2",
      "XPON", "XPON2", "XPON3", "XPAN", "XPAN2", "XPB1N", "XPB2N",
@@ -98,7 +96,7 @@ def draw_ctrl_once(own):
             assert devices[name_p][5] == l
             slot["step"] = l + 0.38
             options = []
-            for flip_n, flip_p, shift in itertools.product((False, True), (False, True), range(-3, 4)):
+            for flip_n, flip_p, shift in [(a, b, c) for a in (False, True) for b in (False, True) for c in range(-3, 4)]:
                 rows = []
                 for name, flip, offset in ((name_n, flip_n, max(-shift, 0)), (name_p, flip_p, max(shift, 0))):
                     drain, _, source, model, w, _ = devices[name]
