@@ -11,8 +11,9 @@ from primitives import *
 # vertical strips at both sides close into rings. Gate columns cross the strips on
 # Metal1, so the strips are contacted only left of the devices and at the sides.
 # The predecoders are rows of the same kind below row 0, P0 at row -1 down to P7 at
-# row -8. Inputs and predecoded lines rise on Metal2 columns at the left and reach
-# the gates on Metal3 tracks between the rails.
+# row -8. Inputs rise on Metal2 columns at the left, predecoded lines and WLEN on
+# Metal4 columns over the rows, and they reach the gates on Metal3 tracks between
+# the rails.
 
 PITCH = 4.33
 NMOS_Y, GATE_N = 0.27, 1.755    # gate ends a poly space from the mirrored row's
@@ -27,15 +28,27 @@ WL_Y = (0.16, 0.32)
 VSS_RAIL = (0.94, 1.32)
 VDD_RAIL = (3.49, 3.87)
 TRACKS = (1.80, 2.22, 2.64, 3.06)
+ROW_STACKS = (1.80, 2.22, 2.43)     # WLEN's stack clear of the tracks passing it
 VSS_VIA, G_VIA = 1.05, 0.70
 
-BUS = [["A2"], ["A2B"], ["A3"], ["A3B"], ["A4", "P0"], ["A4B", "P1"], ["A5", "P2"],
-       ["A5B", "P3"], ["P4"], ["P5"], ["P6"], ["P7"], ["WLEN"]]
-BUS_X = [0.35 + 0.42 * index for index in range(len(BUS))]
+BUS = ["A2", "A2B", "A3", "A3B", "A4", "A4B", "A5", "A5B"]
+BUS_X = [0.35 + 0.44 * index for index in range(len(BUS))]
 RING_LEFT = 5.80
 X0 = RING_LEFT + 1.00           # first pad of every row
 RING_RIGHT = X0 + 4.10
 EDGE = RING_RIGHT + 0.54
+
+# METAL4 COLUMNS
+# The predecoded lines and WLEN run on Metal4 far apart, because their coupling to
+# each other set most of their load when they shared a Metal2 bus. WLEN sits over
+# its own gates. P4..P7 reach the second gate column from the left, the shortest
+# next to WLEN, and P0, P1 lie beyond them. P2 and P3 reach the first gate column
+# from the right. No track passes beside WLEN's via.
+WLEN_X = X0 + 0.255 + 0.51 * 2
+COLUMNS = {"WLEN": WLEN_X,
+           "P4": WLEN_X - 1.475, "P5": WLEN_X - 2.275, "P6": WLEN_X - 3.075, "P7": WLEN_X - 3.875,
+           "P0": WLEN_X - 4.775, "P1": WLEN_X - 5.675, "P2": WLEN_X + 2.125, "P3": WLEN_X + 3.22}
+STRAPS = {"VDD": (BUS_X[0] + BUS_X[1]) / 2, "VSS": (BUS_X[2] + BUS_X[3]) / 2}   # between inputs
 
 
 def snap(x1, y1, x2, y2):
@@ -55,10 +68,10 @@ def gate_stack(cell, x, y):
     via(cell, "via2", x, y, below=None)
 
 
-def draw_row(name, count, w_n, w_p, w_dn, w_dp, out_track):
+def draw_row(name, count, w_n, w_p, w_dn, w_dp, out_track, stacks):
     """One row, local to its bottom edge: a NAND of count inputs, top of the stack
-    first, and its driver. The output leaves on the wordline, or on track out_track
-    when given. Returns the x of each input's gate column and of the output column."""
+    first, and its driver. Each input's via stack sits at its height in stacks. The
+    output leaves on the wordline, or on track out_track when given. Returns the x of each input's gate column and of the output column."""
     cell = layout.create_cell(name)
     gates = [X0 + 0.255 + 0.51 * index for index in range(count)]
 
@@ -109,8 +122,8 @@ def draw_row(name, count, w_n, w_p, w_dn, w_dp, out_track):
     last = sorted(set(driver["gates"]))[-1]
     box(cell, "poly", drive - 0.065, GATE_P - 0.15, last[1], PMOS_Y - 0.16)
     poly_contact(cell, drive, GATE_P)
-    for x, track in zip(gates, TRACKS):
-        gate_stack(cell, x, track)
+    for x, y in zip(gates, stacks):
+        gate_stack(cell, x, y)
 
     # NAND OUTPUT
     # A Metal2 column left of the rows joins the G pads and meets the driver's gate on
@@ -192,9 +205,9 @@ def draw_rowdec():
         assert {gate(f"XQ{index}P{stage}") for stage in "AB"} == set(nets)
     assert all(values[5] == 0.13 for values in devices.values()), "the rows are drawn for 0.13 um gates"
     row_cell, row_gates, _ = draw_row("lou_rowdec_row", len(rows[0]), size("XR0NA"), size("XR0PA"),
-                                      size("XR0DN"), size("XR0DP"), None)
+                                      size("XR0DN"), size("XR0DP"), None, ROW_STACKS)
     pre_cell, pre_gates, pre_out = draw_row("lou_rowdec_predecoder", len(predecoders[0]), size("XQ0NA"),
-                                            size("XQ0PA"), size("XQ0IN"), size("XQ0IP"), 2)
+                                            size("XQ0PA"), size("XQ0IN"), size("XQ0IP"), 2, TRACKS[:2])
 
     # ROWS
     # Row r spans r * PITCH up, predecoder P_i is row -1 - i.
@@ -215,7 +228,7 @@ def draw_rowdec():
 
     for row, nets in enumerate(rows):
         local = place(row_cell, row)
-        for net, x, y in zip(nets, row_gates, TRACKS):
+        for net, x, y in zip(nets, row_gates, ROW_STACKS):
             track(net, x, local(y))
         label(cell, "m1", f"WL{row}", EDGE - 0.10, local(sum(WL_Y) / 2))
     for index, nets in enumerate(predecoders):
@@ -237,28 +250,35 @@ def draw_rowdec():
         box(cell, "m1", left + 0.07, min(edge, y1 + 0.07), left + 0.23, max(edge, y2 - 0.07))
 
     # BUS
-    # Inputs from the bottom edge, each predecoded line from its predecoder up
+    # Inputs rise on Metal2 from the bottom edge to their predecoders
     y_bottom, y_top = bottom - 0.60, top + 0.60
-    for x, nets in zip(BUS_X, BUS):
-        spans = []
-        for net in nets:
-            ys = [y for _, y in taps[net]]
-            low = y_bottom if not net.startswith("P") else min(ys) - 0.145
-            spans.append((low, max(ys) + 0.145))
-            box(cell, "m2", x - 0.10, low, x + 0.10, max(ys) + 0.145)
-            for column, y in taps[net]:
-                via(cell, "via2", x, y, along_x=False, below=None, above=None)
-                box(cell, "m3", x - 0.145, y - 0.105, column + 0.145, y + 0.105)
-            if not net.startswith("P"):
-                label(cell, "m2", net, x, y_bottom + 0.20)
-        spans.sort()
-        for (_, high), (low, _) in zip(spans, spans[1:]):
-            assert low - high >= 0.21, f"{nets} overlap on one column"
+    for x, net in zip(BUS_X, BUS):
+        ys = [y for _, y in taps[net]]
+        box(cell, "m2", x - 0.10, y_bottom, x + 0.10, max(ys) + 0.145)
+        for column, y in taps[net]:
+            via(cell, "via2", x, y, along_x=False, below=None, above=None)
+            box(cell, "m3", x - 0.145, y - 0.105, column + 0.145, y + 0.105)
+        label(cell, "m2", net, x, y_bottom + 0.20)
+
+    # COLUMNS
+    # WLEN enters at the bottom edge, each predecoded line rises from its predecoder.
+    # A short track is drawn at least 0.69 um long for the Metal3 minimum area.
+    assert max(COLUMNS.values()) + 0.145 < EDGE + 0.001
+    for net, x in COLUMNS.items():
+        ys = [y for _, y in taps[net]]
+        low = y_bottom if net == "WLEN" else min(ys) - 0.145
+        box(cell, "m4", x - 0.10, low, x + 0.10, max(ys) + 0.145)
+        for column, y in taps[net]:
+            via(cell, "via3", x, y, below=None, above=None)
+            left = min(x, column) - 0.145
+            box(cell, "m3", left, y - 0.105, max(x, column, left + 0.545) + 0.145, y + 0.105)
+    label(cell, "m4", "WLEN", WLEN_X, y_bottom + 0.20)
 
     # SUPPLIES
     # Metal4 straps join the rails of every row
-    for net, x, rail in (("VSS", RING_LEFT + 0.15, VSS_RAIL), ("VDD", RING_LEFT + 0.75, VDD_RAIL)):
-        box(cell, "m4", x - 0.15, y_bottom, x + 0.15, y_top)
+    for net, rail in (("VSS", VSS_RAIL), ("VDD", VDD_RAIL)):
+        x = STRAPS[net]
+        box(cell, "m4", x - 0.10, y_bottom, x + 0.10, y_top)
         for row in range(-8, 16):
             y = row * PITCH + (sum(rail) / 2 if row % 2 == 0 else PITCH - sum(rail) / 2)
             via(cell, "via3", x, y, below=None, above=None)
