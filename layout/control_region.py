@@ -129,8 +129,10 @@ def draw_coldec():
 
 
 # INPUT LATCH
-# One NMOS diffusion and the PMOS devices above it share the pad columns. XFP and
-# the enable inverter are stacked outside the rows on the gate lines they share.
+# Each well holds two rows. Next to LE's track sit the input and feedback gates in one
+# diffusion Q | feedback | X | input | D, with the enable inverter VSS/VDD | LE | LEB
+# beside them, so LE, LEB and X cross between the wells on short straight columns.
+# The output inverters sit in the far rows, their supply pads at the outer ends.
 # LE, VDD and VSS run on Metal3 across the width, so copies abut side by side,
 # plain or mirrored. D enters at the bottom and Q and QB leave at the top on Metal2.
 
@@ -142,6 +144,7 @@ def draw_latch():
     sizes = {name: values[4:] for name, values in netlist("lou_latch").items()}
     assert all(l == 0.13 for _, l in sizes.values()), "the rows are drawn for 0.13 um gates"
     assert sizes["XB0N"] == sizes["XB1N"] and sizes["XB0P"] == sizes["XB1P"]
+    assert sizes["XFN"][0] == sizes["XFP"][0] == 0.20, "the feedback gates sit between wider pads"
     height = 9.02
 
     def wire(metal, x1, y1, x2, y2, half=0.08):
@@ -167,117 +170,115 @@ def draw_latch():
     def pad_via(x, y):
         via(cell, "via1", x, y, along_x=False, below="square")
 
-    # NMOS ROW
-    # D | XGN | X | XFN | Q | XB1N | VSS | XB0N | QB in one diffusion. The PCells'
-    # contacts sit at heights that depend on w, so XGN and XFN are raised to line
-    # theirs up with XB1N's on the shared pads.
-    y_n = 2.14
-    xgn = place("nmos", "XGN", 1.28 - 0.15, y_n + 0.10)
-    xfn = place("nmos", "XFN", xgn["d"] - 0.15, y_n + 0.15)
-    xb1n = place("nmos", "XB1N", xfn["d"] - 0.15, y_n)
-    xb0n = place("nmos", "XB0N", xb1n["d"] - 0.15, y_n)
-    d_x, x_x, q_x, vss_x, qb_x = xgn["s"], xgn["d"], xfn["d"], xb1n["d"], xb0n["d"]
-    le_x, leb_x = d_x - 0.48, qb_x + 0.42          # LE and LEB columns
-    pad_n = y_n + 0.30
+    # columns
+    rail_x, leb_x, q_x, x_x, d_x = 1.03, 1.54, 2.05, 2.62, 3.13
+    le_x, qb_x = 0.87, 3.80
+    left, right = 0.47, 4.13                     # inner edges of the rings' Metal1
 
-    # PMOS ROW
-    # D | XGP | X and Q | XB1P | VDD | XB0P | QB 0.03 off the NMOS pads; XFP sits
-    # above between X and Q, because a 0.30 um device between the wider pads would
-    # bring its poly ends too close to their diffusion.
-    y_p = 5.26
-    xgp = place("pmos", "XGP", d_x + 0.03 - 0.15, y_p)
-    xb1p = place("pmos", "XB1P", xgp["d"] + 0.51 - 0.15, y_p)
-    xb0p = place("pmos", "XB0P", xb1p["d"] - 0.15, y_p)
-    xfp = place("pmos", "XFP", xgp["d"] - 0.15, 6.71)
-    pad_p = y_p + 0.30
+    # GATE ROWS
+    # Q | XFN | X | XGN | D beside VSS | XEN | LEB, and the same in the well with XFP,
+    # XGP and XEP. The 0.20 um feedback gates are drawn wider by the PCell, which
+    # keeps their poly clear of the wider pads on either side.
+    y_n, y_p = 2.20, 4.78
+    xgn = place("nmos", "XGN", x_x - 0.15, y_n)
+    xfn = place("nmos", "XFN", q_x - 0.15, y_n + 0.05)
+    xen = place("nmos", "XEN", rail_x - 0.15, y_n + 0.05)
+    xgp = place("pmos", "XGP", x_x - 0.15, y_p)
+    xfp = place("pmos", "XFP", q_x - 0.15, y_p + 0.15)
+    xep = place("pmos", "XEP", rail_x - 0.15, y_p + 0.05)
+    assert abs(xfn["d"] - x_x) < 1e-6 and abs(xgn["d"] - d_x) < 1e-6 and abs(xen["d"] - leb_x) < 1e-6
+    assert abs(xfp["d"] - x_x) < 1e-6 and abs(xgp["d"] - d_x) < 1e-6 and abs(xep["d"] - leb_x) < 1e-6
 
-    # ENABLE INVERTER
-    # XEN under XGN and XEP over XFP, each on its neighbour's gate line
-    xen = place("nmos", "XEN", d_x - 0.15, 0.85)
-    xep = place("pmos", "XEP", xgp["d"] - 0.15, 7.55)
-    box(cell, "poly", xen["gate"][0], xen["poly"][1] - 0.01, xen["gate"][1], xgn["poly"][0] + 0.01)
-    box(cell, "poly", xfp["gate"][0], xfp["poly"][1] - 0.01, xfp["gate"][1], xep["poly"][0] + 0.01)
+    # OUTPUT ROWS
+    # VSS | XB1N | Q and QB | XB0N | VSS, the PMOS pair the same, with XB0's gate
+    # beyond XG's so its contact clears XG's poly
+    y_low, y_high = 1.00, 5.90
+    out_x = 1.995
+    xb1n = place("nmos", "XB1N", out_x - 0.15, y_low)
+    xb0n = place("nmos", "XB0N", xb1n["d"] + 0.36, y_low)
+    xb1p = place("pmos", "XB1P", out_x - 0.15, y_high)
+    xb0p = place("pmos", "XB0P", xb1p["d"] + 0.36, y_high)
+    low_q, low_qb, low_rail = xb1n["d"], xb0n["s"], xb0n["d"]
 
-    # LE from both gate lines to its column
-    y_low, y_high = 1.40, 7.28
-    box(cell, "poly", le_x - 0.15, y_low - 0.15, sum(xen["gate"]) / 2, y_low + 0.15)
-    poly_contact(cell, le_x, y_low)
-    pad_via(le_x, y_low)
-    contact(sum(xfp["gate"]) / 2, y_high)
-    wire("m1", le_x, y_high, sum(xfp["gate"]) / 2, y_high)
-    via(cell, "via1", le_x, y_high, along_x=False)
-    wire("m2", le_x, y_low, le_x, y_high, 0.105)
+    # LE: one poly line over each gate row, tied to the track by one column
+    le_n, le_p = 2.96, 4.52
+    for device, y in ((xen, le_n), (xgn, le_n), (xep, le_p), (xfp, le_p)):
+        box(cell, "poly", device["gate"][0], min(y, device["poly"][1]), device["gate"][1], max(y, device["poly"][0]))
+    box(cell, "poly", le_x, le_n - 0.08, xgn["gate"][1], le_n + 0.08)
+    box(cell, "poly", le_x, le_p - 0.08, xfp["gate"][1], le_p + 0.08)
+    for y in (le_n, le_p):
+        contact(le_x, y)
+        via(cell, "via1", le_x, y, below="land")
+    wire("m2", le_x, le_n, le_x, le_p, 0.105)
+    via(cell, "via2", le_x, 3.76, below="tight", above=None)
 
-    # LEB from XEN under the row to XFN and over to its column
-    box(cell, "m1", x_x - 0.08, xen["top"] - 0.10, x_x + 0.08, y_low)
-    gate_to(xfn, y_low)
-    wire("m1", x_x, y_low, leb_x, y_low)
-    via(cell, "via1", leb_x, y_low, along_x=False)
+    # LEB: XFN's gate under its row to XEN's drain, XGP's under its own to XEP's
+    leb_n = 2.03
+    box(cell, "poly", leb_x + 0.21, leb_n - 0.065, xfn["gate"][1], leb_n + 0.065)
+    box(cell, "poly", xfn["gate"][0], leb_n - 0.065, xfn["gate"][1], xfn["poly"][0])
+    contact(leb_x + 0.21, leb_n)
+    wire("m1", leb_x, leb_n, leb_x + 0.21, leb_n)
+    box(cell, "m1", leb_x - 0.08, leb_n, leb_x + 0.145, xen["bottom"] + 0.15)
+    gate_to(xgp, le_p)
+    wire("m1", leb_x, le_p, sum(xgp["gate"]) / 2, le_p)
+    box(cell, "m1", leb_x - 0.08, le_p, leb_x + 0.08, xep["bottom"] + 0.10)
+    pad_via(leb_x, xen["bottom"] + 0.15)
+    via(cell, "via1", leb_x, le_p)
+    wire("m2", leb_x, xen["bottom"] + 0.15, leb_x, le_p, 0.105)
 
-    # LEB to XGP above its row and to XEP, back on a Metal3 track
-    leb_y, track_y = 6.15, xep["bottom"] + 0.30
-    gate_to(xgp, leb_y)
-    wire("m1", d_x, leb_y, sum(xgp["gate"]) / 2, leb_y)
-    via(cell, "via1", d_x, leb_y)
-    wire("m1", d_x, track_y, xep["s"], track_y)
-    via(cell, "via1", d_x, track_y, along_x=False)
-    via(cell, "via2", d_x, track_y, below=None)
-    wire("m2", d_x, leb_y, d_x, track_y, 0.105)
-    wire("m2", leb_x, y_low, leb_x, track_y, 0.105)
-    via(cell, "via2", leb_x, track_y, along_x=False, below="tight", above="tight")
-    wire("m3", d_x, track_y, leb_x, track_y, 0.105)
-
-    # QB gates, XB1N below its row and XB1P below its own
-    qb_n, qb_p = 1.81, 4.93
-    gate_to(xb1n, qb_n)
-    wire("m1", sum(xb1n["gate"]) / 2, qb_n, qb_x, qb_n)
-    via(cell, "via1", qb_x, qb_n, along_x=False)
-    gate_to(xb1p, qb_p)
-    wire("m1", sum(xb1p["gate"]) / 2, qb_p, qb_x, qb_p)
-    via(cell, "via1", qb_x, qb_p, along_x=False)
-
-    # X gates, XB0N above its row and XB0P below its own, and XFP
-    x_n, x_p = 3.00, 4.52
-    gate_to(xb0n, x_n)
-    wire("m1", x_x, x_n, sum(xb0n["gate"]) / 2, x_n)
-    box(cell, "m1", x_x - 0.08, xgn["top"] - 0.10, x_x + 0.08, x_n)
-    via(cell, "via1", x_x, x_n)
+    # X: pads to the output gates between the rows, and across on one column
+    x_n, x_p = 1.86, 5.64
+    gate_x = gate_to(xb0n, x_n)
+    wire("m1", x_x, x_n, gate_x, x_n)
+    box(cell, "m1", x_x - 0.08, x_n, x_x + 0.08, y_n + 0.10)
     gate_to(xb0p, x_p)
-    wire("m1", x_x, x_p, sum(xb0p["gate"]) / 2, x_p)
-    box(cell, "m1", x_x - 0.08, x_p, x_x + 0.08, y_p + 0.10)
-    via(cell, "via1", x_x, x_p)
-    pad_via(x_x, xfp["bottom"] + 0.15)
-    wire("m2", x_x, x_n, x_x, xfp["bottom"] + 0.15, 0.105)
+    wire("m1", x_x, x_p, gate_x, x_p)
+    box(cell, "m1", x_x - 0.08, y_p + 0.50, x_x + 0.08, x_p)
+    pad_via(x_x, y_n + 0.20)
+    pad_via(x_x, y_p + 0.30)
+    wire("m2", x_x, y_n + 0.20, x_x, y_p + 0.30, 0.105)
 
-    # D, Q and QB columns
-    for x in (d_x, q_x, qb_x):
-        pad_via(x, pad_n)
-        pad_via(x, pad_p)
-    pad_via(q_x, xfp["bottom"] + 0.15)
-    box(cell, "m2", d_x - 0.105, 0.0, d_x + 0.105, pad_p + 0.10)
-    box(cell, "m2", q_x - 0.105, pad_n, q_x + 0.105, height)
+    # QB: XB1's gates on the far sides of the output rows, out at the top
+    qb_n, qb_p = 0.72, 7.40
+    for device, row, y in ((xb1n, y_low, qb_n), (xb1p, y_high, qb_p)):
+        gate_to(device, y)
+        wire("m1", sum(device["gate"]) / 2, y, qb_x, y)
+        box(cell, "m1", low_qb - 0.08, min(y, row + 0.30), low_qb + 0.08, max(y, row + 0.30))
+        via(cell, "via1", qb_x, y)
     box(cell, "m2", qb_x - 0.105, qb_n, qb_x + 0.105, height)
 
-    # rails
-    pad_via(vss_x, pad_n)
-    wire("m2", vss_x, 0.32, vss_x, pad_n, 0.105)
-    via(cell, "via2", vss_x, 0.32, along_x=False, below="tight", above=None)
-    box(cell, "m1", xen["s"] - 0.08, 0.43, xen["s"] + 0.08, xen["bottom"] + 0.10)
-    for x, bottom in ((xb1p["d"], xb1p["top"]), (xep["d"], xep["top"])):
-        box(cell, "m1", x - 0.08, bottom - 0.10, x + 0.08, 8.55)
+    # Q: from the top through both pads of each well
+    pad_via(q_x, y_n + 0.25)
+    pad_via(q_x, y_p + 0.30)
+    pad_via(low_q, y_low + 0.30)
+    pad_via(low_q, y_high + 0.60)
+    wire("m2", low_q, y_low + 0.30, q_x, y_low + 0.30, 0.105)
+    wire("m2", q_x, y_low + 0.30, q_x, x_p, 0.105)
+    wire("m2", q_x, x_p, low_q, x_p, 0.105)
+    box(cell, "m2", low_q - 0.105, x_p, low_q + 0.105, height)
+
+    # D: from the bottom to both input pads
+    pad_via(d_x, y_n + 0.20)
+    pad_via(d_x, y_p + 0.30)
+    box(cell, "m2", d_x - 0.105, 0.0, d_x + 0.105, y_p + 0.30 + 0.145)
+
+    # rails: every supply pad to its ring's side
+    for x, y in ((rail_x, y_n + 0.20), (out_x, y_low + 0.30), (rail_x, y_p + 0.30), (out_x, y_high + 0.60)):
+        wire("m1", left, y, x, y)
+    for y in (y_low + 0.30, y_high + 0.60):
+        wire("m1", low_rail, y, right, y)
 
     # RINGS AND LINES
     ring(cell, "p", 0.24, 0.20, LATCH_WIDTH - 0.24, 3.52)
     ring(cell, "n", 0.24, 4.00, LATCH_WIDTH - 0.24, 8.78)
     box(cell, "psd", 0.57, 4.33, LATCH_WIDTH - 0.57, 8.45)
     box(cell, "nwell", 0.0, 3.76, LATCH_WIDTH, height)
-    ring_tie(cell, (2.08, 3.60), 0.35)
+    ring_tie(cell, (0.85, 1.60), 0.35)
     ring_tie(cell, (0.85, 1.60), 8.63)
     for net, y1, y2 in (("VSS", 0.20, 0.44), ("LE", 3.655, 3.865), ("VDD", 8.51, 8.75)):
         box(cell, "m3", 0.0, y1, LATCH_WIDTH, y2)
         label(cell, "m3", net, 0.60, (y1 + y2) / 2)
-    via(cell, "via2", le_x, 3.76, below="tight", above=None)
     label(cell, "m2", "D", d_x, 0.10)
-    label(cell, "m2", "Q", q_x, height - 0.10)
+    label(cell, "m2", "Q", low_q, height - 0.10)
     label(cell, "m2", "QB", qb_x, height - 0.10)
     return cell
