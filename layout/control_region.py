@@ -173,6 +173,7 @@ def draw_latch():
     # columns
     rail_x, leb_x, q_x, x_x, d_x = 1.03, 1.54, 2.05, 2.62, 3.13
     le_x, qb_x = 0.87, 3.80
+    leb_column, x_column, d_column, qb_column = 1.45, 2.76, 3.60, 4.25   # spread apart in the gap
     left, right = 0.47, 4.13                     # inner edges of the rings' Metal1
 
     # GATE ROWS
@@ -222,9 +223,9 @@ def draw_latch():
     gate_to(xgp, le_p)
     wire("m1", leb_x, le_p, sum(xgp["gate"]) / 2, le_p)
     box(cell, "m1", leb_x - 0.08, le_p, leb_x + 0.08, xep["bottom"] + 0.10)
-    pad_via(leb_x, xen["bottom"] + 0.15)
-    via(cell, "via1", leb_x, le_p)
-    wire("m2", leb_x, xen["bottom"] + 0.15, leb_x, le_p, 0.105)
+    pad_via(leb_column, xen["bottom"] + 0.15)
+    via(cell, "via1", leb_column, le_p)
+    wire("m2", leb_column, xen["bottom"] + 0.15, leb_column, le_p, 0.105)
 
     # X: pads to the output gates between the rows, and across on one column
     x_n, x_p = 1.86, 5.64
@@ -234,9 +235,10 @@ def draw_latch():
     gate_to(xb0p, x_p)
     wire("m1", x_x, x_p, gate_x, x_p)
     box(cell, "m1", x_x - 0.08, y_p + 0.50, x_x + 0.08, x_p)
-    pad_via(x_x, y_n + 0.20)
-    pad_via(x_x, y_p + 0.30)
-    wire("m2", x_x, y_n + 0.20, x_x, y_p + 0.30, 0.105)
+    for y in (y_n + 0.20, y_p + 0.30):
+        via(cell, "via1", x_column, y, along_x=False)
+        wire("m1", x_x, y, x_column, y)
+    wire("m2", x_column, y_n + 0.20, x_column, y_p + 0.30, 0.105)
 
     # QB: XB1's gates on the far sides of the output rows, out at the top
     qb_n, qb_p = 0.72, 7.40
@@ -245,7 +247,8 @@ def draw_latch():
         wire("m1", sum(device["gate"]) / 2, y, qb_x, y)
         box(cell, "m1", low_qb - 0.08, min(y, row + 0.30), low_qb + 0.08, max(y, row + 0.30))
         via(cell, "via1", qb_x, y)
-    box(cell, "m2", qb_x - 0.105, qb_n, qb_x + 0.105, height)
+        wire("m2", qb_x, y, qb_column, y, 0.105)
+    box(cell, "m2", qb_column - 0.105, qb_n, qb_column + 0.105, height)
 
     # Q: from the top through both pads of each well
     pad_via(q_x, y_n + 0.25)
@@ -253,14 +256,19 @@ def draw_latch():
     pad_via(low_q, y_low + 0.30)
     pad_via(low_q, y_high + 0.60)
     wire("m2", low_q, y_low + 0.30, q_x, y_low + 0.30, 0.105)
-    wire("m2", q_x, y_low + 0.30, q_x, x_p, 0.105)
-    wire("m2", q_x, x_p, low_q, x_p, 0.105)
-    box(cell, "m2", low_q - 0.105, x_p, low_q + 0.105, height)
+    wire("m2", q_x, y_low + 0.30, q_x, y_high + 0.20, 0.105)
+    wire("m2", q_x, y_high + 0.20, low_q, y_high + 0.20, 0.105)
+    box(cell, "m2", low_q - 0.105, y_high + 0.20, low_q + 0.105, height)
 
     # D: from the bottom to both input pads
-    pad_via(d_x, y_n + 0.20)
-    pad_via(d_x, y_p + 0.30)
-    box(cell, "m2", d_x - 0.105, 0.0, d_x + 0.105, y_p + 0.30 + 0.145)
+    # D: up the row's edge to the input pad, then across on its own column
+    d_entry = d_x + 0.12
+    pad_via(d_entry, y_n + 0.20)
+    pad_via(d_column, y_p + 0.30)
+    wire("m1", d_x, y_p + 0.30, d_column, y_p + 0.30)
+    box(cell, "m2", d_entry - 0.105, 0.0, d_entry + 0.105, y_n + 0.20)
+    wire("m2", d_entry, y_n + 0.20, d_column, y_n + 0.20, 0.145)
+    wire("m2", d_column, y_n + 0.20, d_column, y_p + 0.30, 0.105)
 
     # rails: every supply pad to its ring's side
     for x, y in ((rail_x, y_n + 0.20), (out_x, y_low + 0.30), (rail_x, y_p + 0.30), (out_x, y_high + 0.60)):
@@ -278,7 +286,7 @@ def draw_latch():
     for net, y1, y2 in (("VSS", 0.20, 0.44), ("LE", 3.655, 3.865), ("VDD", 8.51, 8.75)):
         box(cell, "m3", 0.0, y1, LATCH_WIDTH, y2)
         label(cell, "m3", net, 0.60, (y1 + y2) / 2)
-    label(cell, "m2", "D", d_x, 0.10)
+    label(cell, "m2", "D", d_entry, 0.10)
     label(cell, "m2", "Q", low_q, height - 0.10)
-    label(cell, "m2", "QB", qb_x, height - 0.10)
+    label(cell, "m2", "QB", qb_column, height - 0.10)
     return cell
