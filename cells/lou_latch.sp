@@ -17,7 +17,7 @@ XB1N Q QB VSS PW sg13_lv_nmos w=0.60u l=0.13u
 XB1P Q QB VDD NW sg13_lv_pmos w=1.20u l=0.13u
 
 * feedback gate
-* both 0.20 um, so each sits in its row between the wider input and output pads
+* XFP at 0.20 like XFN, so it shares a diffusion with the wider input gate
 XFN Q LEB X PW sg13_lv_nmos w=0.20u l=0.13u
 XFP Q LE X NW sg13_lv_pmos w=0.20u l=0.13u
 

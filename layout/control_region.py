@@ -170,16 +170,16 @@ def draw_latch():
     def pad_via(x, y):
         via(cell, "via1", x, y, along_x=False, below="square")
 
-    # columns
+    # pads of the gate rows, and the columns between the wells
     rail_x, leb_x, q_x, x_x, d_x = 1.03, 1.54, 2.05, 2.62, 3.13
     le_x, qb_x = 0.87, 3.80
-    leb_column, x_column, d_column, qb_column = 1.45, 2.76, 3.60, 4.25   # spread apart in the gap
+    leb_column, x_column, d_column, qb_column = 1.45, 2.76, 3.60, 4.25
     left, right = 0.47, 4.13                     # inner edges of the rings' Metal1
 
     # GATE ROWS
-    # Q | XFN | X | XGN | D beside VSS | XEN | LEB, and the same in the well with XFP,
-    # XGP and XEP. The 0.20 um feedback gates are drawn wider by the PCell, which
-    # keeps their poly clear of the wider pads on either side.
+    # VSS | XEN | LEB beside Q | XFN | X | XGN | D, and the same in the well with XEP,
+    # XFP and XGP. The PCell draws a 0.20 um device with a longer drain pad, which
+    # keeps the feedback gate's poly clear of the input gate's wider pad.
     y_n, y_p = 2.20, 4.78
     xgn = place("nmos", "XGN", x_x - 0.15, y_n)
     xfn = place("nmos", "XFN", q_x - 0.15, y_n + 0.05)
@@ -240,7 +240,8 @@ def draw_latch():
         wire("m1", x_x, y, x_column, y)
     wire("m2", x_column, y_n + 0.20, x_column, y_p + 0.30, 0.105)
 
-    # QB: XB1's gates on the far sides of the output rows, out at the top
+    # QB: XB1's gates on the far sides of the output rows, up beside the ring
+    # because D must pass left of the via on the NMOS side
     qb_n, qb_p = 0.72, 7.40
     for device, row, y in ((xb1n, y_low, qb_n), (xb1p, y_high, qb_p)):
         gate_to(device, y)
@@ -260,7 +261,6 @@ def draw_latch():
     wire("m2", q_x, y_high + 0.20, low_q, y_high + 0.20, 0.105)
     box(cell, "m2", low_q - 0.105, y_high + 0.20, low_q + 0.105, height)
 
-    # D: from the bottom to both input pads
     # D: up the row's edge to the input pad, then across on its own column
     d_entry = d_x + 0.12
     pad_via(d_entry, y_n + 0.20)
