@@ -21,6 +21,9 @@ XD3BP C3 C3B VDD NW sg13_lv_pmos w=0.60u l=0.40u
 * SENSE DELAY
 * Eight inverters from CLK set SAE once the data-line split at ss is at least twice
 * the amplifier's offset, mean plus 3 sigma, with the compact slice's shorter data lines.
+* The drawn block's wires slowed the all-long chain by 0.7 ns at ss, 12 fF of it on
+* CHD, so the last four stages are short and XS8 drives CHD at 0.6/1.2. That puts
+* CLK to SAE 0.07 ns behind the schematic's at ss and 125 C and 0.18 ns behind at -40 C.
 XS1N H1 CLK VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS1P H1 CLK VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XS2N H2 H1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
@@ -29,14 +32,14 @@ XS3N H3 H2 VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS3P H3 H2 VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XS4N H4 H3 VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS4P H4 H3 VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XS5N H5 H4 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XS5P H5 H4 VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XS6N CH H5 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XS6P CH H5 VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XS7N H7 CH VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XS7P H7 CH VDD NW sg13_lv_pmos w=0.60u l=0.40u
-XS8N CHD H7 VSS PW sg13_lv_nmos w=0.30u l=0.40u
-XS8P CHD H7 VDD NW sg13_lv_pmos w=0.60u l=0.40u
+XS5N H5 H4 VSS PW sg13_lv_nmos w=0.30u l=0.13u
+XS5P H5 H4 VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XS6N CH H5 VSS PW sg13_lv_nmos w=0.30u l=0.13u
+XS6P CH H5 VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XS7N H7 CH VSS PW sg13_lv_nmos w=0.30u l=0.13u
+XS7P H7 CH VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XS8N CHD H7 VSS PW sg13_lv_nmos w=0.60u l=0.13u
+XS8P CHD H7 VDD NW sg13_lv_pmos w=1.20u l=0.13u
 
 * MODE
 * RD = !CENL & WENL, WR = !CENL & !WENL
