@@ -235,3 +235,56 @@ figures quoted are from the runs named in the README's results table.
        group and stays outside ``lou_slice``.
      - LVS of ``lou_slice`` against its unchanged schematic and 29 ports, and rows
        ``ring_wells`` and ``ring_regions`` of ``signoff/lou_slice.toml``.
+   * - W5
+     - ``sense_delay_length.patch`` edits ``cells/lou_ctrl.sp`` with no build step,
+       so once ``lou_ctrl`` is drawn neither the model chain nor the macro sees the
+       patched device, or LVS stops on the mismatch.
+     - serious
+     - The fault has ``build = "make layout"``. ``lou_ctrl`` is drawn from its
+       netlist's sizes with each NMOS paired to a PMOS of the same length, so the
+       patch lengthens both devices of the fourth inverter; the faulted copy builds
+       3 um wider and matches its LVS.
+     - The faults check of the CI run (``model_typical_access`` in the fault's copy).
+   * - V1
+     - SO idles low and QLE opened 0.02 ns before SO at ss and 125 C, so a read of a
+       1 where Q holds a 1 could pull Q low, and no bench read the held word.
+     - serious
+     - A fixed delay, kept rather than completion detection on SO and SOB (which
+       would bring SOB out of every amplifier). With the drawn control most of the
+       delay is the 12 fF of wire on SD2A; the attempts are in the output-latch note.
+     - Rows ``qle_margin`` at every corner and ``qle_margin_ss`` at ss, -40 and
+       125 C, 30 samples each; ``sequence`` reads 1111 after 1111 and 0000 after 0000
+       on columns 15 and 0 across rows, rows ``sequence_held_q`` and
+       ``sequence_held_q_ss`` (at most 50 mV) and ``sequence_bits`` (72 bits).
+   * - V3
+     - A 230 uA budget at tt lets ff reach about 270 uA, since ff draws 1.18 times
+       tt, so ``supply_current_corners`` fails at ff while tt passes.
+     - serious
+     - Budget 210 uA at tt with the blocks extracted. The drawn row decoder, input
+       latches and control added their wire to the switching nets; WLEN and the
+       predecoded lines moved to Metal4 and the latches and control were rewired to
+       cut it. The figures are in the supply-current note, and what is still over
+       stands in ``signoff/pending``.
+     - Rows ``supply_current`` and ``supply_current_corners`` on the macro with
+       every drawn block extracted; ``power`` prints the charge of a read and of a
+       write cycle.
+   * - V5
+     - The access budget needed SAE to SO of 0.65 ns and latch to Q of 0.35 ns,
+       which no planned change gave.
+     - minor
+     - Aim 2.9 ns, stretch 3.0 ns. The ``access`` bench prints the four stages of
+       its slowest read of a 1. With every block extracted the output latch takes
+       0.52 ns from QLE to Q against 0.37 ns as a schematic; the attempts are in the
+       output-latch note.
+     - ``access_slow_3ns`` with ``stage_clk_sae_ns``, ``stage_sae_so_ns``,
+       ``stage_so_qle_ns`` and ``stage_qle_q_ns`` at ss, 125 C; rows
+       ``clock_to_sae``, ``amplifier_resolve`` and ``output_qle_to_q`` of
+       ``signoff/lou_periphery.toml``.
+   * - V7
+     - Splitting the layout script moved the ring primitive that ``open_ring.patch``
+       edits, and ``sense_delay_length`` had no build step once ``lou_ctrl`` is drawn.
+     - minor
+     - The open-ring patch was regenerated in the split and the sense-delay fault
+       rebuilds the layout (W5).
+     - The faults check of the CI run: ``open_rings`` in ``signoff/lou_slice.toml``
+       and ``model_typical_access`` in ``signoff/louram.toml``.
