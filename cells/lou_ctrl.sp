@@ -115,15 +115,15 @@ XSEIP SAE SEI VDD NW sg13_lv_pmos w=3.00u l=0.13u
 * used rather than completion detection on SO and SOB, which would bring eight lines
 * and a 4-input gate from the bit groups: at ss and 125 C it keeps QLE at least 50 ps
 * behind the slowest amplifier over mismatch. Most of the delay is the drawn wire:
-* SD2A carries 12 fF, so XQD2 is a 0.6/1.2 driver, and XQD1 and XQD3 are long.
+* SD2A carries 12 fF, so XQD2 is a 0.6/1.2 driver and the other three are long.
 XQD1N SD1 SAE VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XQD1P SD1 SAE VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XQD2N SD2A SD1 VSS PW sg13_lv_nmos w=0.60u l=0.13u
 XQD2P SD2A SD1 VDD NW sg13_lv_pmos w=1.20u l=0.13u
 XQD3N SD3 SD2A VSS PW sg13_lv_nmos w=0.30u l=0.30u
 XQD3P SD3 SD2A VDD NW sg13_lv_pmos w=0.60u l=0.30u
-XQD4N SD2 SD3 VSS PW sg13_lv_nmos w=0.30u l=0.13u
-XQD4P SD2 SD3 VDD NW sg13_lv_pmos w=0.60u l=0.13u
+XQD4N SD2 SD3 VSS PW sg13_lv_nmos w=0.30u l=0.30u
+XQD4P SD2 SD3 VDD NW sg13_lv_pmos w=0.60u l=0.30u
 XQLN QLI RD QLM1 PW sg13_lv_nmos w=1.00u l=0.13u
 XQLN2 QLM1 SD2 QLM2 PW sg13_lv_nmos w=1.00u l=0.13u
 XQLN3 QLM2 CLK QLM3 PW sg13_lv_nmos w=1.00u l=0.13u

@@ -65,5 +65,21 @@ was already below 0.4 V when SAE rose.
    stayed at 2.82 and 2.42 ns (125 and -40 C), and `sense_split` at ss over 30
    samples went from 0.39 to 0.29. Kept.
 
-The figures at every corner are those of the CI run in the README. At tt the supply
-current is inside the 200 uA target.
+## Drawn periphery
+
+With every drawn block extracted in the macro's decks (`lou_pre` and the cell tile
+under columns 0 to 2 too, and the bitline, data-line and wordline estimates that the
+extraction now holds dropped), the drawn wires of the row decoder, the input latches
+and the control landed on nets that switch every cycle. Each run below is
+`signoff sim signoff/louram.toml power` on the commit of its step.
+
+| Step | tt | ff | Read, tt | Write, tt |
+|---|---|---|---|---|
+| slice, `lou_pre`, cell tile and `lou_dout` extracted | 189.8 uA | | 2.28 pC | 1.51 pC |
+| row decoder, input latch and column decoder as first drawn | 214.4 uA | 253.5 uA | 2.63 pC | 1.66 pC |
+| WLEN and the predecoded lines on Metal4 (62 to 24 fF and 28 to 52 fF to 12 to 24 fF), control extracted | 236.8 uA | 276.0 uA | 2.87 pC | 1.86 pC |
+| input latch redrawn (LEB 3.9 to 1.8 fF, X 3.0 to 1.6 fF), QLE delay retuned | 227.5 uA | | | |
+
+The control as first drawn carried about 215 fF of wire on the nets that switch every
+cycle (CLK, the clock delays C1 to C3, RD, DNB, DND, SD2A, CHD and the inside of SAE),
+which is most of the rise from its extraction.
