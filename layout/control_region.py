@@ -11,25 +11,30 @@ from primitives import *
 # pin to its net's Metal3 track. Gates are contacted on the channel side of each row
 # and jog on Metal1 to a column free of signal pads. Rails leave the rows outward on
 # Metal1. Nets between pairs rise on Metal4.
+#
+# The order below keeps each net's pins close together and in as few pairs as it
+# can, so the nets that switch every cycle carry little wire. That interleaves the
+# logic groups.
 
 CTRL_PAIRS = [
-    # clock and sense delays, mode, latch enable, the first half of the QLE delay
-    ["XD1AN", "XD1BN", "XD2AN", "XD2BN", "XD3AN", "XD3BN", "XLEN", "XLEN2",
-     "XS1N", "XS2N", "XS3N", "XS4N", "XS5N", "XS6N", "XS7N", "XS8N",
-     "XRDNA", "XRDNB", "XWRNA", "XWRNB", "XQD1N", "XQD2N"],
-    # sense enable, output latch enable and read end
-    ["XSEN", "XSEN2", "XSEN3", "XSEN4", "XSEIN", "XQD3N", "XQD4N",
-     "XQLN", "XQLN2", "XQLN3", "XQLN4", "XQLIN", "XKD1N", "XKD2N",
-     "XDLN", "XDLN2", "XDLN3", "XDIN", "XDD1N", "XDD2N"],
-    # wordline, precharge and write enables
-    ["XWLN", "XWLN2", "XWLN3", "XWB1N", "XWB2N",
-     "XWD1N", "XWD2N", "XWD3N", "XWON", "XWON2",
-     "XPON", "XPON2", "XPON3", "XPAN", "XPAN2", "XPB1N", "XPB2N",
-     "XWEN", "XWEN2", "XWEIN", "XWIN"],
+    # latch enable and the third clock stage beside CLK's port, mode, read end
+    ["XS1N", "XLEN", "XWLN", "XD3AN", "XD3BN", "XLEN2", "XWRNA", "XWRNB", "XWIN",
+     "XRDNB", "XRDNA", "XDLN3", "XPAN", "XQLN4", "XDLN2", "XDIN", "XDLN", "XQLIN",
+     "XKD1N", "XKD2N"],
+    # wordline enable, WOFF's delay, DND, SAE's driver, the start of the QLE delay
+    ["XWB1N", "XWB2N", "XWLN2", "XD2BN", "XPON2", "XS5N", "XPON3", "XWLN3", "XWEN",
+     "XS6N", "XPAN2", "XWON", "XWON2", "XDD1N", "XDD2N", "XSEN4", "XS7N", "XSEIN",
+     "XWD3N", "XQD1N", "XQD2N", "XWD1N", "XWD2N"],
+    # clock and sense delays, precharge and write enables, SAE's and QLE's gates
+    ["XS2N", "XS3N", "XS4N", "XD1AN", "XD2AN", "XD1BN", "XPON", "XQLN3", "XWEN2",
+     "XQLN2", "XQLN", "XSEN", "XSEN2", "XSEN3", "XS8N", "XPB1N", "XWEIN", "XPB2N",
+     "XQD3N", "XQD4N"],
 ]
 CTRL_INPUTS = ("CLK", "CENL", "WENL", "LE")      # on Metal3 at the left edge
 CTRL_OUTPUTS = ("PCHB", "WE", "SAE", "QLE")      # on Metal3 at the right edge
 CTRL_FINGER = {"nmos": 0.80, "pmos": 1.20}       # widest finger of each row
+CTRL_HEIGHT = 5.48                               # least height of a row pair
+CTRL_SPREAD = 0.84                               # widest pitch of the middle tracks
 
 
 def ctrl_partner(devices, name, used):
@@ -201,16 +206,20 @@ def draw_ctrl_once(own):
 
     # HEIGHTS
     # NMOS-only tracks from 0.66 up, PMOS-only ones from the top down, 0.42 apart, and
-    # the tracks on both rows between them, 0.50 clear of either. Those sit 0.50 clear
-    # of series nodes' pins where they can, so gates may share the nodes' columns.
+    # the tracks on both rows between them, 0.50 clear of either and spread apart as
+    # far as the pair allows, which cuts their coupling. Those sit 0.50 clear of series
+    # nodes' pins where they can, so gates may share the nodes' columns.
     base = 0.0
     for index, (tracks, counts, bands) in enumerate(plans):
         low, middle, high = [0.42 * (count - 1) if count else -0.50 for count in counts]
-        height = max(5.48, 0.66 + low + middle + high + 1.00 + 0.66)
-        start = min(max((1.55 + height - 1.95 - middle) / 2, 0.66 + low + 0.50),
+        height = max(CTRL_HEIGHT, 0.66 + low + middle + high + 1.00 + 0.66)
+        room = height - 0.66 - high - 0.50 - (0.66 + low + 0.50)
+        pitch = min(CTRL_SPREAD, int(room / (counts[1] - 1) * 100) / 100) if counts[1] > 1 else 0.42
+        middle = pitch * (counts[1] - 1) if counts[1] else -0.50
+        start = min(max(round((1.55 + height - 1.95 - middle) * 100) / 200, 0.66 + low + 0.50),
                     height - 0.66 - high - 0.50 - middle)
         levels = ([0.66 + 0.42 * track for track in range(counts[0])],
-                  [start + 0.42 * track for track in range(counts[1])],
+                  [start + pitch * track for track in range(counts[1])],
                   [height - 0.66 - high + 0.42 * track for track in range(counts[2])])
         frame = {"base": base, "height": height, "mirror": index % 2 == 1,
                 "y": {net: levels[band][track] for net, (band, track, *_) in tracks.items()}, "global": {}}
