@@ -19,14 +19,14 @@ from primitives import *
 CTRL_PAIRS = [
     # latch enable and the third clock stage beside CLK's port, mode, read end
     ["XS1N", "XLEN", "XWLN", "XD3AN", "XD3BN", "XLEN2", "XWRNA", "XWRNB", "XWIN",
-     "XRDNB", "XRDNA", "XDLN3", "XPAN", "XQLN4", "XDLN2", "XDIN", "XDLN", "XQLIN",
+     "XRDNB", "XRDNA", "XDLN3", "XPAN", "XQLN4", "XDLN", "XDIN", "XDLN2", "XQLIN",
      "XKD1N", "XKD2N"],
     # wordline enable, WOFF's delay, DND, SAE's driver, the start of the QLE delay
-    ["XWB1N", "XWB2N", "XWLN2", "XD2BN", "XPON2", "XS5N", "XPON3", "XWLN3", "XWEN",
-     "XS6N", "XPAN2", "XWON", "XWON2", "XDD1N", "XDD2N", "XSEN4", "XS7N", "XSEIN",
-     "XWD3N", "XQD1N", "XQD2N", "XWD1N", "XWD2N"],
+    ["XWB2N", "XWB1N", "XWLN2", "XD2BN", "XPON2", "XS5N", "XS6N", "XWLN3", "XWEN",
+     "XPON3", "XPAN2", "XWON", "XWON2", "XDD1N", "XDD2N", "XSEN4", "XS7N", "XSEIN",
+     "XWD1N", "XQD1N", "XQD2N", "XWD2N", "XWD3N"],
     # clock and sense delays, precharge and write enables, SAE's and QLE's gates
-    ["XS2N", "XS3N", "XS4N", "XD1AN", "XD2AN", "XD1BN", "XPON", "XQLN3", "XWEN2",
+    ["XS2N", "XS3N", "XD1BN", "XD1AN", "XD2AN", "XS4N", "XPON", "XQLN3", "XWEN2",
      "XQLN2", "XQLN", "XSEN", "XSEN2", "XSEN3", "XS8N", "XPB1N", "XWEIN", "XPB2N",
      "XQD3N", "XQD4N"],
 ]
