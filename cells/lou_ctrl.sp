@@ -180,12 +180,12 @@ XLEP2 LEM C3 VDD NW sg13_lv_pmos w=4.00u l=0.13u
 * RING TIES
 * Rings 0.3 um wide, R = 1/(w l/9.8e-10 + 2(w+l)/9.8e-4). Both n-wells tie the one
 * bulk node NW, and both p-regions PW.
-* n+ rings of the lower two row pairs, sharing a bar, 104.1 um long: 4.1 ohm
-XTN NW VDD ntap1 R=4.1 w=0.3u l=104.1u
-* n+ ring of the top row pair, 68.0 um long: 6.2 ohm
-XTN2 NW VDD ntap1 R=6.2 w=0.3u l=68.0u
-* p+ ring of the bottom row pair, 67.2 um long: 6.3 ohm
-XTP PW VSS ptap1 R=6.3 w=0.3u l=67.2u
-* p+ rings of the upper two row pairs, sharing a bar, 102.5 um long: 4.1 ohm
-XTP2 PW VSS ptap1 R=4.1 w=0.3u l=102.5u
+* n+ rings of the lower two row pairs, sharing a bar, 103.3 um long: 4.1 ohm
+XTN NW VDD ntap1 R=4.1 w=0.3u l=103.3u
+* n+ ring of the top row pair, 67.4 um long: 6.3 ohm
+XTN2 NW VDD ntap1 R=6.3 w=0.3u l=67.4u
+* p+ ring of the bottom row pair, 66.6 um long: 6.4 ohm
+XTP PW VSS ptap1 R=6.4 w=0.3u l=66.6u
+* p+ rings of the upper two row pairs, sharing a bar, 101.7 um long: 4.2 ohm
+XTP2 PW VSS ptap1 R=4.2 w=0.3u l=101.7u
 .ends lou_ctrl
