@@ -82,7 +82,7 @@ def test_bad_probe_timing_fails(tmp_path, period, hold):
 
 # SHMOO VERDICT
 
-LIMITS = {"bits_ok": (40, None), "hold_errors": (None, 0), "wordline_glitch_mv": (-100, 100)}
+LIMITS = {"bits_ok": (72, None), "hold_errors": (None, 0), "wordline_glitch_mv": (-100, 100)}
 
 
 def test_limits_come_from_the_sequence_rows():
@@ -96,13 +96,13 @@ def test_bad_limits_fail(name):
 
 
 @pytest.mark.parametrize("figures, missed", [
-    ({"bits_ok": 40, "hold_errors": 0, "wordline_glitch_mv": 99}, []),
-    ({"bits_ok": 40, "hold_errors": 0, "wordline_glitch_mv": -99}, []),
+    ({"bits_ok": 72, "hold_errors": 0, "wordline_glitch_mv": 99}, []),
+    ({"bits_ok": 72, "hold_errors": 0, "wordline_glitch_mv": -99}, []),
     ({"bits_ok": 20, "hold_errors": 0, "wordline_glitch_mv": 12}, ["bits_ok = 20"]),
-    ({"bits_ok": 40, "hold_errors": 1, "wordline_glitch_mv": 12}, ["hold_errors = 1"]),
-    ({"bits_ok": 40, "hold_errors": 0, "wordline_glitch_mv": 200}, ["wordline_glitch_mv = 200"]),
-    ({"bits_ok": 40, "hold_errors": 0, "wordline_glitch_mv": -101}, ["wordline_glitch_mv = -101"]),
-    ({"bits_ok": 40, "hold_errors": 0}, ["wordline_glitch_mv absent"]),
+    ({"bits_ok": 72, "hold_errors": 1, "wordline_glitch_mv": 12}, ["hold_errors = 1"]),
+    ({"bits_ok": 72, "hold_errors": 0, "wordline_glitch_mv": 200}, ["wordline_glitch_mv = 200"]),
+    ({"bits_ok": 72, "hold_errors": 0, "wordline_glitch_mv": -101}, ["wordline_glitch_mv = -101"]),
+    ({"bits_ok": 72, "hold_errors": 0}, ["wordline_glitch_mv absent"]),
 ])
 def test_verdict(figures, missed):
     assert shmoo.verdict(figures, LIMITS) == missed
@@ -113,9 +113,9 @@ def test_a_run_that_failed_fails():
 
 
 def test_table_marks_the_failing_point():
-    results = {shmoo.key(corner, temp, period, supply): {"bits_ok": 40, "hold_errors": 0, "wordline_glitch_mv": 10}
+    results = {shmoo.key(corner, temp, period, supply): {"bits_ok": 72, "hold_errors": 0, "wordline_glitch_mv": 10}
                for corner, temp in shmoo.CORNERS for period in shmoo.PERIODS_NS for supply in shmoo.SUPPLIES_V}
-    results[shmoo.key("tt", None, 2, 1.0)] = {"bits_ok": 36, "hold_errors": 0, "wordline_glitch_mv": 10}
+    results[shmoo.key("tt", None, 2, 1.0)] = {"bits_ok": 68, "hold_errors": 0, "wordline_glitch_mv": 10}
     del results[shmoo.key("ss", 125, 10, 1.4)]
     grid = shmoo.grid(results, LIMITS, "tt", None)
     assert not grid[(2, 1.0)] and grid[(3, 1.0)] and grid[(2, 1.2)]

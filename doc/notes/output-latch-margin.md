@@ -33,6 +33,20 @@ it stays 0.40 um. A QLE driver of 1.5/4.0 in place of 1.0/2.0 gave a further 0.0
 (3.14 ns) in a scratch copy and was not taken, because `lou_ctrl` is drawn from its
 netlist's sizes.
 
+## With the control drawn
+
+The drawn control first put 12 fF of wire on SD2A, between the delay's second and
+third inverters, and SAE to QLE grew from 0.80 to 1.47 ns at ss and 125 C
+(`signoff sim signoff/lou_periphery.toml sense_enable`, with QLE measured in a
+scratch copy of the deck). XQD2 became a 0.6/1.2 driver of SD2A. With XQD3 and
+XQD4 short the least margin over 30 samples was 0.008 ns at ss and 125 C; with XQD3
+long, 0.067 ns there but 0.024 ns at ff and 0.023 ns at sf, where the fast PMOS
+shorten the delay's rising edges. With XQD4 long too it was 0.128 ns at ff (the first
+half of the samples) and 0.30 ns at sf. The control's devices were then reordered to
+cut its switching wire, which took SD2A to 3.2 fF and SAE to QLE to 0.98 ns at ss and
+125 C, and the access at ss and 125 C became 3.32 ns (1.72, 0.67, 0.41 and 0.52 ns).
+The CI run in the README holds the margin at every corner.
+
 The 0.264 ns between SO and QLE in the access run is larger than the sense bench's
 least margin, since the access bench's bitlines have split further by SAE. The
 sense bench's worst sample sets the delay, and it keeps at least 50 ps.

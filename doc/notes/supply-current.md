@@ -79,7 +79,11 @@ and the control landed on nets that switch every cycle. Each run below is
 | row decoder, input latch and column decoder as first drawn | 214.4 uA | 253.5 uA | 2.63 pC | 1.66 pC |
 | WLEN and the predecoded lines on Metal4 (62 to 24 fF and 28 to 52 fF to 12 to 24 fF), control extracted | 236.8 uA | 276.0 uA | 2.87 pC | 1.86 pC |
 | input latch redrawn (LEB 3.9 to 1.8 fF, X 3.0 to 1.6 fF), QLE delay retuned | 227.5 uA | | | |
+| control's devices reordered and its tracks spread (switching wire 196 to 101 fF) | 218.6 uA | 257.1 uA | 2.66 pC | 1.71 pC |
 
 The control as first drawn carried about 215 fF of wire on the nets that switch every
 cycle (CLK, the clock delays C1 to C3, RD, DNB, DND, SD2A, CHD and the inside of SAE),
-which is most of the rise from its extraction.
+which is most of the rise from its extraction. The three redrawings took back 18 uA
+of the 47 uA that the drawn periphery added, and the macro stays 8.6 uA over the
+210 uA budget at tt and 7.1 uA over 250 uA at ff. What is left is spread over the
+control's buffers and the bitlines, which swing fully in every read at tt.
