@@ -14,8 +14,12 @@ stim:
 	$(PYTHON) -m measure.stimulus
 
 # The slice and the cell tile, from the kit's PCells, into build/gds
+# The kit's PCell library writes its preprocessed modules under one fixed name in the
+# temporary folder and deletes them after use, so two builds at once (a fault's copy
+# beside another) remove each other's files; each tree gets a folder of its own.
 layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/build.py
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/build.py
 
 # Pictures of the slice for the README and the datasheet, committed in doc/images
 pictures: layout

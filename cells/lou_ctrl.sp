@@ -171,8 +171,10 @@ XWOP2 WOFF DNB VDD NW sg13_lv_pmos w=0.60u l=0.13u
 
 * LATCH ENABLE
 * LE = !(CLK | C3). CLK sits next to the output, so the latches close within
-* one gate of the rising edge and the 0.2 ns hold is met.
-XLEN LE CLK VSS PW sg13_lv_nmos w=1.20u l=0.13u
+* one gate of the rising edge and the 0.2 ns hold is met. XLEN is 2.4 um because
+* the drawn LE line and the twelve latches' gates are about 50 fF: at 1.2 um the WEN
+* latch took the next cycle's WEN at ss and -40 C.
+XLEN LE CLK VSS PW sg13_lv_nmos w=2.40u l=0.13u
 XLEN2 LE C3 VSS PW sg13_lv_nmos w=1.20u l=0.13u
 XLEP LE CLK LEM NW sg13_lv_pmos w=4.00u l=0.13u
 XLEP2 LEM C3 VDD NW sg13_lv_pmos w=4.00u l=0.13u
