@@ -9,13 +9,17 @@ mirrored so that facing wells share one ring: a column of 16 cells has 8 n-wells
 9 p-regions, 17 rings instead of 32.
 
 Every block is a hand-written SPICE subcircuit of sg13_lv devices in `cells/`, with
-its well ties modelled through the kit's `ntap1` and `ptap1`. The cell and the
-column's and bit group's periphery blocks (precharge and mux leg, write driver, sense
-amplifier, output latch) are drawn at their pitch by the region modules of `layout/` from
-the kit's PCells, and one column slice (the 16 cells of column 3 in a bit group with
+its well ties modelled through the kit's `ntap1` and `ptap1`. Every block but the
+array is drawn at its pitch by the region modules of `layout/` from the kit's PCells:
+the cell tile, the column's precharge and mux leg, the bit group's write driver,
+sense amplifier and output latch, the row decoder, the control, the column decoder
+and the input latch. One column slice (the 16 cells of column 3 in a bit group with
 their precharge, mux leg, write driver and sense amplifier) is assembled from them.
-The extracted slice stands in column 3 of all four bit groups, so column 15, the far
-end of every wordline, is drawn.
+In every full-macro bench each instance of a drawn block simulates that block as
+extracted (Magic, capacitance only), and the extracted slice stands in column 3 of all
+four bit groups, so column 15, the far end of every wordline, is drawn whole. The
+array and the macro's assembly, with the wires between the blocks, are not drawn
+yet; those wires are still estimated in `cells/louram.sp` and `cells/lou_bit.sp`.
 
 ```
              CLK  CEN WEN  A[5:0]  D[3:0]
@@ -59,12 +63,29 @@ end of every wordline, is drawn.
 1.88 times the 3.22 x 3.29 um that the same tile would take without its strips, and
 the column of 16 tiles is 1.90 times its unringed area. Design Techniques for the
 Prevention of Radiation-Induced Latch-Up in Bulk CMOS Processes (chapter IV, section D)
-reports 2.05 times for its guarded cell and 1.69 times for its whole SRAM. The
-precharge and mux leg fits the tile's 4.60 um column (4.60 x 6.80 um), and the write
-driver, amplifier and output latch the bit group's 18.40 um (5.74, 9.90 and 5.55 um
-high). The slice is 18.40 x 96.67 um with 115.9 um2 of ring strips, and its data lines
-carry 8.2 and 8.6 fF extracted against the plan's 12 fF. The drawn-slice note has the
-method, the extracted loads and the failures met on the way.
+reports 2.05 times for its guarded cell and 1.69 times for its whole SRAM. The slice
+is 18.40 x 96.67 um with 115.9 um2 of ring strips, and its data lines carry 8.2 and
+8.6 fF extracted against the plan's 12 fF. The drawn-slice note has the method, the
+extracted loads and the failures met on the way.
+
+| Block | Region module | Size (um) | Placed |
+|---|---|---|---|
+| `lou_cell` | `tile_array.py` | 4.60 x 4.33 | 16 x 16 in the array |
+| `lou_pre` | `column_periphery.py` | 4.60 x 6.80 | under every column |
+| `lou_wdrv`, `lou_sa`, `lou_dout` | `group_periphery.py` | 18.40 x 5.74, 9.90, 5.55 | under every bit group |
+| `lou_rowdec` | `row_decoder.py` | 11.44 x 105.12 | left of the array, rows at 4.33 um mirrored in pairs, predecoders below row 0 |
+| `lou_ctrl` | `control_region.py` | 32.72 x 16.11 | lower left |
+| `lou_coldec` | `control_region.py` | 14.40 x 7.66 | lower left |
+| `lou_latch` | `control_region.py` | 4.60 x 9.02 | twelve in a row, LE across them |
+
+Every block sits in rings of its own carriers. `signoff/lou_periphery.toml` checks
+each periphery block alone (DRC, LVS, extraction) and runs one short row on each at
+tt, ss and ff with the next stage as its load: a precharge, a write of the data lines,
+an amplifier's resolution from a 100 mV split, QLE to Q, a wordline's rise from WLEN,
+CLK to SAE, a column select and a latch's capture. The kit's DRC was also run by hand
+on each block beside its mirror or copy, and on the row decoder beside a column of
+four tiles (0.56 um apart at least without an n-well fill between them), all clean.
+The row-decoder note has the failures met in its drawing.
 
 `signoff/lou_slice.toml` checks the slice, its three periphery blocks and the output
 latch (DRC, LVS, extraction), runs a write and read of row 15 through the slice's own
@@ -95,109 +116,115 @@ figures.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit d5b16f7
-(2026-12-24, empty HOME), which ran `signoff run` on `signoff/louram.toml`,
-`signoff/lou_slice.toml` and `signoff/lou_cell.toml`. All three ended SIGNOFF PASS.
-The table is that run's `spec/table.md` for `louram` with the row names added and the
-netlist named. The commits after d5b16f7 change documents and `signoff/pending`, let
-the read waveform's measurement use the readback helpers (the plot redrawn from the
-same run), and let the layout script read the write driver's and output latch's
-widths from their netlists, with an XOR of the old and new GDS of both blocks empty.
-pytest and the LVS of those blocks and the slice were run on them, `.ci/run` was not.
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 6e79e38
+(2026-12-25, empty HOME), which ran `signoff run` on `signoff/louram.toml`,
+`signoff/lou_cell.toml`, `signoff/lou_periphery.toml` and `signoff/lou_slice.toml`.
+`louram` ended SIGNOFF OPEN, its one failing row (`supply_current_corners` at ff)
+being on the pending list, and the other three ended SIGNOFF PASS. The commits after
+6e79e38 change documents and the figures quoted in `signoff/pending`.
 
-In the full-macro rows column 3 of every bit group is the extracted slice (Magic,
-capacitance only), and the rest of the macro is schematic under its wire loads, which
-are taken from the extracted slice. The cell rows simulate the extracted cell. The
-model rows come from the model bench, whose block runs hold the extracted slice, and
-the self-test rows from the RTL, the model and the routed netlist. "All corners" is
-the least and greatest figure over the corners (and temperatures) the row names; a
-row with samples gives mean minus or plus 3 sigma of 30 samples at each corner.
+In the full-macro rows every drawn block is extracted (Magic, capacitance only) at
+each instance: the slice in column 3 of every bit group, the cell tile and `lou_pre`
+in columns 0 to 2, the output latches, the row decoder, the control, the column
+decoder and the twelve input latches. The wires between the blocks are estimates
+(`cells/louram.sp`), so signoff labels these rows "on the schematic". The cell rows
+simulate the extracted cell, and the model rows come from the model bench, whose
+block runs hold the same extracted blocks. "All corners" is the least and greatest
+figure over the corners (and temperatures) the row names; a row with samples gives
+mean minus or plus 3 sigma of 30 samples at each corner, or the least sample where it
+says so.
 
 | Row | Limit | Worst figure | Where | All corners | Netlist | Status |
 |---|---|---|---|---|---|---|
-| `function_tt`: checkerboard, typical corner | at least 256 bits | 256 bits | tt | 256 | extracted slice | met |
-| `function`: checkerboard, every corner | at least 256 bits | 256 bits | every corner | 256 | extracted slice | met |
-| `access_slow`: read access, ss, 1.08 V, -40 and 125 C | at most 4 ns | 2.8137 ns | ss, 125 C | 2.4158 to 2.8137 | extracted slice | met |
+| `function_tt`: checkerboard, typical corner | at least 256 bits | 256 bits | tt | 256 | extracted blocks | met |
+| `function`: checkerboard, every corner | at least 256 bits | 256 bits | every corner | 256 | extracted blocks | met |
+| `access_slow`: read access, ss, 1.08 V, -40 and 125 C | at most 4 ns | 3.329 ns | ss, 125 C | 3.044 to 3.329 | extracted blocks | met |
 | `read_snm`: read SNM, mean minus 3 sigma | at least 80 mV | 137.70 mV | ff | 137.70 to 298.57 | extracted cell | met |
 | `write_margin`: write margin, mean minus 3 sigma | at least 150 mV | 255.04 mV | ss | 255.04 to 674.52 | extracted cell | met |
-| `sense_split`: offset over split at SAE, mean plus and minus 3 sigma | within 0.5 | 0.28664 | ss | -0.092447 to 0.28664 | extracted slice | met |
-| `supply_current`: 100 MHz, alternating write and read, tt | at most 250 uA | 191.63 uA | tt | 191.63 | extracted slice | met |
-| `standby_leakage`: ff, 1.32 V, 125 C | at most 20 uA | 4.378 uA | ff | 4.378 | extracted slice | met |
-| `retention`: data retention voltage, mean plus 3 sigma | at most 700 mV | 191.54 mV | fs | 51.041 to 191.54 | extracted cell | met (stretch) |
-| `access_slow_3ns`: read access at most 3 ns, ss | at most 3 ns | 2.8137 ns | ss, 125 C | 2.4158 to 2.8137 | extracted slice | met (stretch) |
-| `model_access`: model against macro, same read | at most 10 % | 0.452 % | tt | 0.452 | model, extracted slice | met |
+| `sense_split`: offset over split at SAE, mean plus and minus 3 sigma | within 0.5 | 0.336 | ss | -0.223 to 0.336 | extracted blocks | met |
+| `supply_current`: 100 MHz, alternating write and read, tt | at most 250 uA | 219.03 uA | tt | 219.03 | extracted blocks | met |
+| `standby_leakage`: ff, 1.32 V, 125 C | at most 20 uA | 4.590 uA | ff | 4.590 | extracted blocks | met |
+| `retention`: data retention voltage, mean plus 3 sigma | at most 700 mV | 191.54 mV | fs | 51.04 to 191.54 | extracted cell | met (stretch) |
+| `access_slow_3ns`: read access at most 3 ns, ss | at most 3 ns | 3.329 ns | ss, 125 C | 3.044 to 3.329 | extracted blocks | missed (stretch) |
+| `model_access`: model against macro, same read | at most 10 % | 0.122 % | tt | 0.122 | model, extracted blocks | met |
 | `bist_bench`: wrong verdicts of the self-test's bench | at most 0 cases | 0 | - | 0 | model | met |
 | `bist_reset`: unknown outputs after reset | at most 0 outputs | 0 | - | 0 | RTL | met |
 | `bist_route`: routing and antenna violations | at most 0 | 0 | - | 0 | routed | met |
 | `bist_setup`: worst of slow and fast, 5 % derate | at least 0 ns | 4.998 ns | slow | 4.998 | routed | met |
 | `bist_hold`: worst of slow and fast, 5 % derate | at least 0 ns | 0.154 ns | fast | 0.154 | routed | met |
-| `sequence_bits` | at least 40 bits | 40 bits | every corner | 40 | extracted slice | met |
-| `sequence_hold` | at most 0 bits | 0 bits | every corner | 0 | extracted slice | met |
-| `sequence_glitch`: largest unselected wordline | within 100 mV | 16.305 mV | ff | 11.559 to 16.305 | extracted slice | met |
-| `decode_bits` | at least 64 bits | 64 bits | tt, ss | 64 | extracted slice | met |
-| `decode_select` | at most 0 cycles | 0 cycles | tt, ss | 0 | extracted slice | met |
-| `supply_current_corners` (project row): 100 MHz, every corner | at most 250 uA | 225.09 uA | ff | 167.28 to 225.09 | extracted slice | met |
-| `model_typical_access` (project row): model access at tt | at most 2.5 ns | 1.784 ns | tt | 1.784 | model, extracted slice | met |
+| `sequence_bits`, `sequence_bits_ss` | at least 72 bits | 72 bits | every corner, ss at -40 and 125 C | 72 | extracted blocks | met |
+| `sequence_held_q`, `sequence_held_q_ss`: Q's move in reads of the held word | at most 50 mV | 0.850 mV | tt | 0.595 to 0.850 | extracted blocks | met |
+| `sequence_hold` | at most 0 bits | 0 bits | every corner | 0 | extracted blocks | met |
+| `sequence_glitch`: largest unselected wordline | within 100 mV | 14.02 mV | ff | 11.77 to 14.02 | extracted blocks | met |
+| `qle_margin`, `qle_margin_ss`: QLE after SO, least of 30 samples | at least 0.05 ns | 0.101 ns | ff | 0.101 to 0.509 | extracted blocks | met |
+| `decode_bits` | at least 64 bits | 64 bits | tt, ss | 64 | extracted blocks | met |
+| `decode_select` | at most 0 cycles | 0 cycles | tt, ss | 0 | extracted blocks | met |
+| `supply_current_corners` (project row): 100 MHz, every corner | at most 250 uA | 257.38 uA | ff | 198.51 to 257.38 | extracted blocks | missed, pending |
+| `model_typical_access` (project row): model access at tt | at most 2.5 ns | 2.045 ns | tt | 2.045 | model, extracted blocks | met |
 
-signoff labels the full-macro rows "met on the schematic" because the blocks outside
-the slice have no layout. The supply current per corner was 191.6 uA at tt, 167.3 uA
-at ss, 225.1 uA at ff, 169.2 uA at sf and 172.7 uA at fs, so the tt figure is inside
-the 200 uA target that leaves room for the drawn macro's 230 uA budget.
+The supply current per corner was 219.0 uA at tt, 198.8 uA at ss, 257.4 uA at ff,
+198.5 uA at sf and 199.4 uA at fs. The plan's budget of 210 uA at tt, which would keep
+ff inside 250 uA, is missed by 9 uA, and `supply_current_corners` at ff by 7 uA; both
+stand in `signoff/pending` with the attempts of the supply-current note. The access
+at ss and 125 C splits into CLK to SAE 1.729 ns, SAE to SO 0.676 ns, SO to QLE
+0.399 ns and QLE to Q 0.525 ns (the `access` bench's stage figures), against the
+plan's 2.9 ns aim and the stretch row's 3.0 ns; the output-latch note has the
+attempts.
 
-The slice's own rows in the same run (`signoff/lou_slice.toml`, extracted slice and
-blocks):
+The periphery blocks' own rows in the same run (`signoff/lou_periphery.toml`, each
+block extracted alone with its next stage as load, at tt, ss at -40 C and ff at 125 C):
 
-| Row | Limit | Figure |
+| Row | Limit | Least to greatest |
 |---|---|---|
-| `slice_bits`: row 15 written 1 and 0 and read back, tt, ss, ff | at least 2 bits | 2 bits at every corner |
-| `slice_split`: least split at SAE, 1.2 ns after the wordline | at least 120 mV | 651.8 mV (ss) to 1258.6 mV |
-| `rule_lub`: farthest N+ from a substrate tie | at most 20 um | 1.325 um |
-| `rule_wide_metal`: wide-metal spacing violations | at most 0 | 0 |
-| `open_rings`: wells and p-regions without a closed ring | at most 0 | 0 |
-| `ring_wells`, `ring_regions` | exactly 11 and 12 | 11 and 12 |
+| `precharge_restore`: PCHB to BL at 90 % from 0 V | at most 1 ns | 0.140 to 0.291 ns |
+| `write_data_line`: WE to DL at 10 % | at most 0.5 ns | 0.180 to 0.324 ns |
+| `amplifier_resolve`: SAE to SO from a 100 mV split | at most 0.73 ns | 0.593 to 0.648 ns |
+| `output_qle_to_q`: QLE to Q | at most 0.47 ns | 0.160 to 0.385 ns |
+| `wordline_rise`: WLEN to wordline 15 | at most 0.35 ns | 0.107 to 0.260 ns |
+| `clock_to_sae`: CLK to SAE in a read | at most 1.75 ns | 0.872 to 1.475 ns |
+| `column_select`: A0 to CS1 | at most 0.5 ns | 0.098 to 0.223 ns |
+| `latch_capture`, `latch_hold` | at most 0.5 ns, held | 0.192 to 0.434 ns, held |
 
-The same configuration ran DRC on the cell, the slice and its four blocks
-(`lou_pre`, `lou_wdrv`, `lou_sa`, `lou_dout`), LVS and extraction, all passed. In
-`signoff/lou_cell.toml` the lone extracted cell's read SNM without mismatch
-(`cell_read_snm`, at least 80 mV) was 167.9 mV at ff and 283.2 mV at best.
+The same configuration ran the kit's DRC, LVS and extraction on all eight periphery
+blocks and the cell tile, all passed. The slice's own rows (`signoff/lou_slice.toml`,
+extracted slice and blocks): `slice_bits` 2 bits at every corner, `slice_split`
+651.8 mV (ss) to 1258.5 mV, `rule_lub` 1.325 um, `rule_wide_metal` 0, `open_rings` 0,
+`ring_wells` 11 and `ring_regions` 12. In `signoff/lou_cell.toml` the lone extracted
+cell passed its rows as well.
 
 The four planted faults were caught in that run. The pass gates drawn at the
 pull-downs' width (`tests/faults/pass_gate_width.patch`, rebuilt with `make layout`)
-failed `read_snm`; the sense delay's fourth PMOS drawn 4.00 um long
-(`tests/faults/sense_delay_length.patch`) moved the model's access past
-`model_typical_access`; the self-test's up-counting elements stopping at word 62
+failed `read_snm`; both devices of the sense delay's fourth inverter drawn 4.00 um
+long (`tests/faults/sense_delay_length.patch`, rebuilt with `make layout`, so the
+drawn control carries them) moved the model's access past `model_typical_access`;
+the self-test's up-counting elements stopping at word 62
 (`tests/faults/bist_last_word.patch`) failed `bist_bench`; and the bottom strip of
 every block ring cut 0.5 um short (`tests/faults/open_ring.patch`) failed
 `open_rings` while DRC and LVS stayed clean.
 
-Outside CI, for the datasheet, we ran the model bench at every corner and at ss,
-125 C and ff, -40 C (`make model-table`), the shmoo at tt and at ss, 125 C, the setup
-and hold search with CEN alone as well, and the curves (`make shmoo`,
-`make setup-hold`, `make curves`), on the circuits of d5b16f7. The setup and hold
-search started before the amplifier's pre-bias tail went back to 0.30/1.00 and took
-its later probes after it. The shmoo ran beside the CI run. Earlier runs outside CI
-(corner crossings, 300-sample margins) are in the crossings and cell-sizing notes and
-were not repeated on the compact slice.
+The datasheet's timing tables, shmoo and curves come from the runs outside CI named
+there (`make model-table`, `make shmoo`, `make setup-hold`, `make curves`) on the
+circuits of commit d5b16f7, before the periphery was drawn; they were not repeated on
+the extracted blocks.
 
 ## CI time
 
-`make test` took 2,858 s in that run, against the 30-minute aim. For all of it the
-shmoo (four runs), and for most of it the setup and hold search (two runs), shared
-the machine. The
-per-bench analysis times it printed, single-threaded:
+`make test` took 3,187 s in that run on 8 cores, against the 30-minute aim and the
+plan's 75 minutes; the 30-minute aim stays missed, by about 23 minutes. The per-bench
+analysis times it printed, single-threaded:
 
-| Runs | This run | Core-seconds |
+| Runs | Longest run | Total, core-seconds |
 |---|---|---|
-| checker at 5 corners | 1,697 s at most | 8,188 |
-| sense, 150 samples | 142 s at most | 3,881 |
-| snm, write, retention, 453 runs | 3.7 s at most | 407 |
-| decode (tt, ss), sequence (5), access (2), power (5), standby | 719, 299, 127, 167, 89 s at most | 3,906 |
+| checker at 5 corners | 1,580 s | 7,550 |
+| sense, 210 samples | 122 s | 5,288 |
+| sequence (7), decode (tt, ss), power (5), access (2), standby | 452, 662, 174, 87, 105 s | 5,339 |
+| snm, write, retention, 453 runs | 2.6 s | 324 |
 | model at tt | 136 s | 136 |
-| slice bench at 3 corners | 9.6 s at most | 28 |
+| periphery rows (8 benches at 3 corners) and slice bench | 6.5 s | 55 |
 
 The self-test bench and reset test, the flow, the layout build, DRC, LVS, rules and
 the planted faults are not timed by ngspice. The checkerboards start first and set the
-run's length. The 30-minute aim stays missed, by about 18 minutes in this run.
+run's length.
 
 ## Running it
 

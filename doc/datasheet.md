@@ -2,7 +2,7 @@
 
 LOURAM is a 256-bit single-port synchronous SRAM macro on IHP SG13G2, organised as 64 words of 4 bits in 16 rows by 16 columns with a 4:1 column mux. It runs from 1.08 to 1.32 V over -40 to 125 C at 100 MHz, and is built for a low-orbit satellite. Every n-well and p-region sits inside a guard ring of its own majority carrier (an n+ ring to VDD round each n-well, a p+ ring to VSS round each p-region) against single-event latch-up, and alternate rows are mirrored so that facing wells share one ring.
 
-Each figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. "CI run" means `.ci/run` on a clean clone of the commit named in the README, which runs `signoff run` on every configuration. In the full-macro figures column 3 of every bit group is the extracted slice (Magic, capacitance only) and the rest of the macro is schematic under its estimated wire loads. The corners are those of the specification:
+Each figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. "CI run" means `.ci/run` on a clean clone of the commit named in the README, which runs `signoff run` on every configuration. In the full-macro figures of the CI run every drawn block is extracted (Magic, capacitance only) at each of its instances, that is every block but the array's assembly: the slice in column 3 of each bit group, the cell tile and precharge elsewhere, the output latches, the row decoder, the control, the column decoder and the input latches. Only the wires between the blocks are estimates. The timing tables, shmoo and curves come from earlier runs on the circuits of commit d5b16f7, when only the slice was drawn, and say so. The corners are those of the specification:
 
 | Corner | Process | Supply (V) | Temperature (C) |
 |---|---|---|---|
@@ -101,28 +101,31 @@ The `sequence` bench (reads after writes to the same word, the same row and the 
 
 At short periods the high phase is shorter than the access and the reads fail. At 0.8 V every period fails, 10 ns included, with wrong reads and Q moving in writes. The 10 ns clock passes from 1.0 V at both corners, and the specification's 1.08 V is inside that.
 
-## Supply current
+## Supply current and energy
 
-| Corner | 100 MHz, alternating write and read (uA) | Standby, CLK stopped (uA) |
-|---|---|---|
-| tt | 191.6 | 0.0240 |
-| ss | 167.3 | 0.0011 |
-| ff | 225.1 | 4.378 |
-| sf | 169.2 | 0.0040 |
-| fs | 172.7 | 1.137 |
+| Corner | 100 MHz, alternating write and read (uA) | Read cycle (pC) | Write cycle (pC) | Energy a read (pJ) | Energy a write (pJ) |
+|---|---|---|---|---|---|
+| tt, 1.20 V | 219.0 | 2.662 | 1.719 | 3.19 | 2.06 |
+| ss, 1.08 V | 198.8 | 2.445 | 1.531 | 2.64 | 1.65 |
+| ff, 1.32 V | 257.4 | 3.077 | 2.070 | 4.06 | 2.73 |
+| sf, 1.08 V | 198.5 | 2.432 | 1.539 | 2.63 | 1.66 |
+| fs, 1.08 V | 199.4 | 2.391 | 1.597 | 2.58 | 1.72 |
 
-The active current is the `power` bench of the CI run at every corner (extracted slice, rows `supply_current` and `supply_current_corners`). The specification binds 250 uA at typical, and every corner is inside it. The standby current is the whole macro's in the model bench (`make model-table`); the CI run's `standby` bench gave 4.38 uA at ff against the specification's 20 uA. The model's standby current, summed from the blocks' currents times their counts, agrees within 5 % at every corner.
+The current and the charges are the `power` bench of the CI run (extracted blocks, rows `supply_current` and `supply_current_corners`): the macro's mean supply current over ten cycles, and its charge averaged over the five read cycles and the five write cycles among them. Energy is that charge times the corner's supply. The kit's smallest single-port SRAM macro gives 10.2 pJ a read and 13.5 pJ a write at typical in its Liberty, so LOURAM takes about a third of that a read and a sixth a write; the kit macro holds more bits, so this compares a cycle, not a bit. The specification binds 250 uA at typical, which is met. At ff the current is 257.4 uA, 7 uA over the project row `supply_current_corners`, which holds 250 uA at every corner; it stands in `signoff/pending`.
+
+Standby current, CLK stopped (uA), from the model bench (`make model-table`, circuits of d5b16f7): 0.0240 at tt, 0.0011 at ss, 4.378 at ff, 0.0040 at sf and 1.137 at fs. The CI run's `standby` bench gave 4.59 uA at ff with the extracted blocks, against the specification's 20 uA.
 
 ## Margins over mismatch
 
-Each figure is the mean minus (or plus) 3 sigma of 30 fixed-seed samples at each corner, from the CI run, on the extracted cell or slice.
+Each figure is the mean minus (or plus) 3 sigma of 30 fixed-seed samples at each corner, or the least sample where it says so, from the CI run, on the extracted cell or blocks.
 
 | Margin | Limit | Worst | Corner | Netlist |
 |---|---|---|---|---|
 | Read SNM | at least 80 mV | 137.7 mV | ff | extracted cell |
 | Write margin | at least 150 mV | 255.0 mV | ss | extracted cell |
 | Data retention voltage (mean plus 3 sigma) | at most 700 mV | 191.5 mV | fs | extracted cell |
-| Amplifier offset over the split at SAE | within 0.5 | 0.287 | ss | extracted slice |
+| Amplifier offset over the split at SAE | within 0.5 | 0.336 | ss | extracted blocks |
+| QLE after SO, least of 30 samples | at least 0.05 ns | 0.101 ns | ff | extracted blocks |
 
 ![Read butterfly at tt and ff](images/butterfly.png)
 
@@ -142,25 +145,25 @@ The tile (one cell with its share of the rings) is 4.60 x 4.33 um, 1.88 times th
 
 ## Status against the specification
 
-The CI run on a clean clone of commit d5b16f7 ended SIGNOFF PASS for `signoff/louram.toml`, `signoff/lou_slice.toml` and `signoff/lou_cell.toml`, with the four planted faults caught. The rows of the specification:
+The CI run on a clean clone of commit 6e79e38 ended SIGNOFF PASS for `signoff/lou_cell.toml`, `signoff/lou_periphery.toml` and `signoff/lou_slice.toml`, and SIGNOFF OPEN for `signoff/louram.toml`, whose one failing row is on the pending list, with the four planted faults caught. The rows of the specification:
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
-| `function_tt`, checkerboard at tt | at least 256 bits | 256 bits | extracted slice | met |
-| `function`, checkerboard at every corner | at least 256 bits | 256 bits | extracted slice | met |
-| `access_slow`, ss, 1.08 V, -40 and 125 C | at most 4 ns | 2.81 ns (125 C) | extracted slice | met |
+| `function_tt`, checkerboard at tt | at least 256 bits | 256 bits | extracted blocks | met |
+| `function`, checkerboard at every corner | at least 256 bits | 256 bits | extracted blocks | met |
+| `access_slow`, ss, 1.08 V, -40 and 125 C | at most 4 ns | 3.33 ns (125 C) | extracted blocks | met |
 | `read_snm`, mean minus 3 sigma | at least 80 mV | 137.7 mV (ff) | extracted cell | met |
 | `write_margin`, mean minus 3 sigma | at least 150 mV | 255.0 mV (ss) | extracted cell | met |
-| `sense_split`, offset over split | within 0.5 | 0.287 (ss) | extracted slice | met |
-| `supply_current`, 100 MHz, tt | at most 250 uA | 191.6 uA | extracted slice | met |
-| `standby_leakage`, ff, 1.32 V, 125 C | at most 20 uA | 4.38 uA | extracted slice | met |
+| `sense_split`, offset over split | within 0.5 | 0.336 (ss) | extracted blocks | met |
+| `supply_current`, 100 MHz, tt | at most 250 uA | 219.0 uA | extracted blocks | met |
+| `standby_leakage`, ff, 1.32 V, 125 C | at most 20 uA | 4.59 uA | extracted blocks | met |
 | `retention`, mean plus 3 sigma (stretch) | at most 700 mV | 191.5 mV (fs) | extracted cell | met |
-| `access_slow_3ns` (stretch) | at most 3 ns | 2.81 ns | extracted slice | met |
-| `model_access`, model against macro, tt | at most 10 % | 0.45 % | model, extracted slice | met |
+| `access_slow_3ns` (stretch) | at most 3 ns | 3.33 ns | extracted blocks | missed |
+| `model_access`, model against macro, tt | at most 10 % | 0.12 % | model, extracted blocks | met |
 | `bist_bench`, wrong verdicts | 0 cases | 0 | model | met |
 | `bist_reset`, unknown outputs | 0 | 0 | RTL | met |
 | `bist_route`, routing and antenna violations | 0 | 0 | routed self-test | met |
 | `bist_setup`, worst of slow and fast | at least 0 ns | 5.00 ns | routed self-test | met |
 | `bist_hold`, worst of slow and fast | at least 0 ns | 0.154 ns | routed self-test | met |
 
-The project row `supply_current_corners` holds the specification's 250 uA at every corner and was met with 225.1 uA at ff.
+The project row `supply_current_corners` holds the specification's 250 uA at every corner and is missed at ff with 257.4 uA. The access at ss and 125 C splits into CLK to SAE 1.73 ns, SAE to SO 0.68 ns, SO to QLE 0.40 ns and QLE to Q 0.52 ns, against the plan's 2.9 ns aim.
