@@ -21,9 +21,8 @@ XD3BP C3 C3B VDD NW sg13_lv_pmos w=0.60u l=0.40u
 * SENSE DELAY
 * Eight inverters from CLK set SAE once the data-line split at ss is at least twice
 * the amplifier's offset, mean plus 3 sigma, with the compact slice's shorter data lines.
-* The drawn block's wires slowed the all-long chain by 0.7 ns at ss, 12 fF of it on
-* CHD, so the last four stages are short and XS8 drives CHD at 0.6/1.2. That puts
-* CLK to SAE 0.07 ns behind the schematic's at ss and 125 C and 0.18 ns behind at -40 C.
+* The first drawing's wires slowed the all-long chain from 1.31 to 2.00 ns at ss,
+* 12 fF of it on CHD, so the last four stages are short and XS8 drives CHD at 0.6/1.2.
 XS1N H1 CLK VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XS1P H1 CLK VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XS2N H2 H1 VSS PW sg13_lv_nmos w=0.30u l=0.40u
@@ -114,8 +113,9 @@ XSEIP SAE SEI VDD NW sg13_lv_pmos w=3.00u l=0.13u
 * wait until SO has resolved, or a 1 read after a 1 pulses Q low. A fixed delay is
 * used rather than completion detection on SO and SOB, which would bring eight lines
 * and a 4-input gate from the bit groups: at ss and 125 C it keeps QLE at least 50 ps
-* behind the slowest amplifier over mismatch. Most of the delay is the drawn wire:
-* SD2A carries 12 fF, so XQD2 is a 0.6/1.2 driver and the other three are long.
+* behind the slowest amplifier over mismatch. XQD2 is a 0.6/1.2 driver because the
+* first drawing put 12 fF on SD2A; the other three are long, since with XQD3 or XQD4
+* short the fast-PMOS corners kept only 23 ps.
 XQD1N SD1 SAE VSS PW sg13_lv_nmos w=0.30u l=0.40u
 XQD1P SD1 SAE VDD NW sg13_lv_pmos w=0.60u l=0.40u
 XQD2N SD2A SD1 VSS PW sg13_lv_nmos w=0.60u l=0.13u

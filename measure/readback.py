@@ -249,6 +249,12 @@ def check_reads(ops, times, pins, vdd):
     return bits_ok, hold_errors, wrong_reads, access
 
 
+def edges_by_cycle(ops, times, pins, vdd):
+    """The buffered clock's rising edge of every cycle, by cycle index."""
+    return dict(zip((cycle.index for cycle in ops.cycles),
+                    clock_edges(ops, times, pins["v(clk)"], vdd)))
+
+
 def held_reads(ops):
     """Reads of the word that Q already holds from the cycle before."""
     return [cycle for before, cycle in zip(ops.cycles, ops.cycles[1:])
@@ -263,8 +269,7 @@ def held_excursion(ops, times, pins, vdd):
     reads = held_reads(ops)
     if not reads:
         return None, "no read of the word that Q holds"
-    edges = dict(zip((cycle.index for cycle in ops.cycles),
-                     clock_edges(ops, times, pins["v(clk)"], vdd)))
+    edges = edges_by_cycle(ops, times, pins, vdd)
     worst = None
     for cycle in reads:
         start, stop = edges[cycle.index], ops.sample_time(cycle)
@@ -284,8 +289,7 @@ def read_stages(ops, times, stages, pins_times, pins, access, vdd):
     SO rises, as (name, seconds) pairs that add up to its access time.
 
     Returns (None, reason) when there is no such read or a stage has no edge."""
-    edges = dict(zip((cycle.index for cycle in ops.cycles),
-                     clock_edges(ops, pins_times, pins["v(clk)"], vdd)))
+    edges = edges_by_cycle(ops, pins_times, pins, vdd)
     ones = [entry for entry in access if ops.cycles[entry[1]].q[3 - entry[2]] == "1"]
     if not ones:
         return None, "no read of a 1"
