@@ -116,12 +116,12 @@ figures.
 
 ## Results
 
-Every figure below comes from one run: `.ci/run` on a clean clone of commit 6e79e38
+Every figure below comes from one run: `.ci/run` on a clean clone of commit 37abb60
 (2026-12-25, empty HOME), which ran `signoff run` on `signoff/louram.toml`,
 `signoff/lou_cell.toml`, `signoff/lou_periphery.toml` and `signoff/lou_slice.toml`.
 `louram` ended SIGNOFF OPEN, its one failing row (`supply_current_corners` at ff)
-being on the pending list, and the other three ended SIGNOFF PASS. The commits after
-6e79e38 change documents and the figures quoted in `signoff/pending`.
+being on the pending list, and the other three ended SIGNOFF PASS. The commit after
+37abb60 changes documents only.
 
 In the full-macro rows every drawn block is extracted (Magic, capacitance only) at
 each instance: the slice in column 3 of every bit group, the cell tile and `lou_pre`
@@ -202,25 +202,28 @@ the self-test's up-counting elements stopping at word 62
 every block ring cut 0.5 um short (`tests/faults/open_ring.patch`) failed
 `open_rings` while DRC and LVS stayed clean.
 
-The datasheet's timing tables, shmoo and curves come from the runs outside CI named
-there (`make model-table`, `make shmoo`, `make setup-hold`, `make curves`) on the
-circuits of commit d5b16f7, before the periphery was drawn; they were not repeated on
-the extracted blocks.
+The datasheet's model table, setup and hold, shmoo and curves come from the runs
+outside CI named there (`make model-table`, `make shmoo`, `make setup-hold`,
+`make curves`) on the circuits of commit d5b16f7, before the periphery was drawn; they
+were not repeated on the extracted blocks. Its access time, margins, supply current
+and energy are the CI run's.
 
 ## CI time
 
-`make test` took 3,187 s in that run on 8 cores, against the 30-minute aim and the
-plan's 75 minutes; the 30-minute aim stays missed, by about 23 minutes. The per-bench
-analysis times it printed, single-threaded:
+`make test` took 3,982 s in that run on 8 cores, within the plan's 75 minutes and
+over the 30-minute aim by about 36 minutes. The CI run of 6e79e38, with the same
+circuits and benches, took 3,187 s; this time each group of runs below took 4 to
+31 % more analysis time (the checker 19 %), so the machine's own speed moves the
+figure by that much. The per-bench analysis times it printed, single-threaded:
 
 | Runs | Longest run | Total, core-seconds |
 |---|---|---|
-| checker at 5 corners | 1,580 s | 7,550 |
-| sense, 210 samples | 122 s | 5,288 |
-| sequence (7), decode (tt, ss), power (5), access (2), standby | 452, 662, 174, 87, 105 s | 5,339 |
-| snm, write, retention, 453 runs | 2.6 s | 324 |
-| model at tt | 136 s | 136 |
-| periphery rows (8 benches at 3 corners) and slice bench | 6.5 s | 55 |
+| checker at 5 corners | 1,866 s | 8,964 |
+| sense, 210 samples | 144 s | 6,596 |
+| sequence (7), decode (tt, ss), power (5), access (2), standby | 617, 894, 198, 97, 90 s | 6,917 |
+| snm, write, retention, 453 runs | 2.5 s | 337 |
+| model at tt | 147 s | 147 |
+| periphery rows (8 benches at 3 corners) and slice bench | 10.4 s | 72 |
 
 The self-test bench and reset test, the flow, the layout build, DRC, LVS, rules and
 the planted faults are not timed by ngspice. The checkerboards start first and set the

@@ -2,7 +2,7 @@
 
 LOURAM is a 256-bit single-port synchronous SRAM macro on IHP SG13G2, organised as 64 words of 4 bits in 16 rows by 16 columns with a 4:1 column mux. It runs from 1.08 to 1.32 V over -40 to 125 C at 100 MHz, and is built for a low-orbit satellite. Every n-well and p-region sits inside a guard ring of its own majority carrier (an n+ ring to VDD round each n-well, a p+ ring to VSS round each p-region) against single-event latch-up, and alternate rows are mirrored so that facing wells share one ring.
 
-Each figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. "CI run" means `.ci/run` on a clean clone of the commit named in the README, which runs `signoff run` on every configuration. In the full-macro figures of the CI run every drawn block is extracted (Magic, capacitance only) at each of its instances, that is every block but the array's assembly: the slice in column 3 of each bit group, the cell tile and precharge elsewhere, the output latches, the row decoder, the control, the column decoder and the input latches. Only the wires between the blocks are estimates. The timing tables, shmoo and curves come from earlier runs on the circuits of commit d5b16f7, when only the slice was drawn, and say so. The corners are those of the specification:
+Each figure below names the run that made it and says whether it comes from the model, the schematic or an extracted layout. "CI run" means `.ci/run` on a clean clone of the commit named in the README, which runs `signoff run` on every configuration. In the full-macro figures of the CI run every drawn block is extracted (Magic, capacitance only) at each of its instances, that is every block but the array's assembly: the slice in column 3 of each bit group, the cell tile and precharge elsewhere, the output latches, the row decoder, the control, the column decoder and the input latches. Only the wires between the blocks are estimates. The model table, the setup, hold and clock-period figures, the shmoo and the curves come from earlier runs on the circuits of commit d5b16f7, when only the slice was drawn, and say so. The corners are those of the specification:
 
 | Corner | Process | Supply (V) | Temperature (C) |
 |---|---|---|---|
@@ -45,12 +45,12 @@ A cycle with CEN high does nothing and leaves Q as it was, and a write leaves Q 
 
 | Parameter | Symbol | Limit | Figure | Source |
 |---|---|---|---|---|
-| Clock period | tCYC | 10 ns (100 MHz) | 6 ns passes at 1.0 to 1.4 V at tt and at ss, 125 C; 0.8 V fails | extracted slice, `make shmoo` |
-| Read access, slow corner | tACC | at most 4.0 ns | 2.81 ns at ss, 125 C; 2.42 ns at ss, -40 C | extracted slice, CI run, row `access_slow` |
-| Input setup | tS | 0.5 ns | -0.016 ns at ss, -0.039 ns at ff; CEN alone -0.039 ns at both | extracted slice, `make setup-hold` |
-| Input hold | tH | 0.2 ns | 0.125 ns at ss, 0.078 ns at ff | extracted slice, `make setup-hold` |
+| Clock period | tCYC | 10 ns (100 MHz) | 6 ns passes at 1.0 to 1.4 V at tt and at ss, 125 C; 0.8 V fails | extracted slice, circuits of d5b16f7, `make shmoo` |
+| Read access, slow corner | tACC | at most 4.0 ns | 3.33 ns at ss, 125 C; 3.04 ns at ss, -40 C | extracted blocks, CI run, row `access_slow` |
+| Input setup | tS | 0.5 ns | -0.016 ns at ss, -0.039 ns at ff; CEN alone -0.039 ns at both | extracted slice, circuits of d5b16f7, `make setup-hold` |
+| Input hold | tH | 0.2 ns | 0.125 ns at ss, 0.078 ns at ff | extracted slice, circuits of d5b16f7, `make setup-hold` |
 
-Access time at every corner, one read of address 63 from the precharged idle state, CLK at 50 % to the last Q at 50 %, Q loaded by a buf_4 input and 20 fF. The model's figure is the sum of the timing chain's stages from block runs, the macro's is the same read on the whole macro (`make model-table`, generated table `doc/data/model_parameters.md`):
+Access time at every corner, one read of address 63 from the precharged idle state, CLK at 50 % to the last Q at 50 %, Q loaded by a buf_4 input and 20 fF. The model's figure is the sum of the timing chain's stages from block runs, the macro's is the same read on the whole macro (`make model-table`, generated table `doc/data/model_parameters.md`). The table is of the circuits of commit d5b16f7, with only the slice drawn and before the QLE delay grew; it was not rerun on the current circuits. The current macro reads in 3.33 ns at ss and 125 C (CI run, row `access_slow`, extracted blocks), and the CI run's model bench gives 2.045 ns at tt (row `model_typical_access`, model on the extracted blocks):
 
 | Corner | Temperature (C) | Model (ns) | Macro (ns) | CLK to SAE (ns) | SAE to SO (ns) | SAE to QLE (ns) | Latch to Q (ns) |
 |---|---|---|---|---|---|---|---|
@@ -62,13 +62,13 @@ Access time at every corner, one read of address 63 from the precharged idle sta
 | sf | -40 | 2.029 | 2.027 | 1.200 | 0.425 | 0.530 | 0.298 |
 | fs | 125 | 2.374 | 2.371 | 1.501 | 0.531 | 0.583 | 0.290 |
 
-The slowest corner is ss at 125 C, where SAE rises 1.73 ns after the clock edge, SO follows 0.73 ns later and Q 0.37 ns after the output latch opens. A chip-level user of the model should take that row as the worst case.
+A chip-level user should take 3.33 ns, the CI run's `access_slow` at ss and 125 C (extracted blocks), as the worst-case access, not the table's ss row. Its slowest read splits into CLK to SAE 1.73 ns, SAE to SO 0.68 ns, SO to QLE 0.40 ns and QLE to Q 0.52 ns (the `access` bench's stage figures), against the plan's 2.9 ns aim.
 
-At every corner but ss at 125 C, SAE to SO is shorter than SAE to QLE, so QLE opens the output latch on a resolved SO and the access is CLK to SAE, then SAE to QLE, then the latch to Q. At ss and 125 C SO resolves 0.02 ns after QLE opens, so the amplifier sets the access there, and a read of a 1 after a 1 can pulse Q low for about that time. No bench reads at that corner and temperature with Q watched between reads, so the pulse is not measured (`signoff/pending`). The checkerboard's worst read in the CI run, over all 64 words, was 1.79 ns at tt, 2.45 ns at ss, 1.57 ns at ff, 2.04 ns at sf and 2.40 ns at fs (extracted slice).
+In the current macro QLE opens after SO at every corner, at ss at both -40 and 125 C, and in each of 30 mismatch samples, and Q holds within 1 mV in reads of the word it already holds (CI rows `qle_margin` and `sequence_held_q`, extracted blocks), so the access is CLK to SAE, then SAE through SO to QLE, then QLE to Q. The checkerboard's worst read in the CI run, over all 64 words, was 2.05 ns at tt, 3.05 ns at ss (-40 C), 1.64 ns at ff, 2.46 ns at sf and 2.71 ns at fs (bench `checker`, figure `t_access_max_ns`, extracted blocks).
 
 ![Access time against temperature and supply](images/access_pvt.png)
 
-The access bench (four alternating reads of opposite words in column 15, the slowest Q, extracted slice) over temperature and supply at tt and ss (`make curves`, generated table `doc/data/curves.md`):
+The access bench (four alternating reads of opposite words in column 15, the slowest Q, extracted slice) over temperature and supply at tt and ss, on the circuits of commit d5b16f7 (`make curves`, generated table `doc/data/curves.md`):
 
 | Corner | Supply | -40 C | 27 C | 125 C |
 |---|---|---|---|---|
@@ -79,11 +79,11 @@ The access bench (four alternating reads of opposite words in column 15, the slo
 | ss | 1.20 V | 1.902 ns | 2.077 ns | 2.345 ns |
 | ss | 1.32 V | 1.578 ns | 1.753 ns | 2.025 ns |
 
-The access grows with temperature at every supply, so the hot end of the range is the slow one, and 1.08 V at 125 C on the ss corner gives the worst figure, 2.81 ns. The single read from the idle state that the model bench uses agrees with the access bench's reads within 0.01 ns at ss and 125 C (2.82 against 2.81 ns).
+The access grows with temperature at every supply, so the hot end of the range is the slow one, and 1.08 V at 125 C on the ss corner gives the table's worst figure, 2.81 ns on the circuits of d5b16f7. On those circuits the model bench's single read from the idle state agreed with the access bench's reads within 0.01 ns there (2.82 against 2.81 ns). The current macro's worst is 3.33 ns at the same corner (CI run, `access_slow`, extracted blocks).
 
 ![The slowest read at ss and 125 C: CLK, wordlines, data lines, SAE and QLE, and Q](images/read_ss.png)
 
-The waveform is the slowest of the access bench's four reads at ss, 1.08 V and 125 C (extracted slice, `make curves`), from 1 ns before the rising edge to 5 ns after it. The wordline opens after CLK and one data line falls while the other stays near VDD. The first dashed line marks SAE with the split between DL and DLB at that moment, and the second marks Q3 at 50 %, the access time.
+The waveform is the slowest of the access bench's four reads at ss, 1.08 V and 125 C (extracted slice, circuits of d5b16f7, `make curves`), from 1 ns before the rising edge to 5 ns after it. The wordline opens after CLK and one data line falls while the other stays near VDD. The first dashed line marks SAE with the split between DL and DLB at that moment, and the second marks Q3 at 50 %, the access time.
 
 ## Shmoo
 
@@ -111,7 +111,7 @@ At short periods the high phase is shorter than the access and the reads fail. A
 | sf, 1.08 V | 198.5 | 2.432 | 1.539 | 2.63 | 1.66 |
 | fs, 1.08 V | 199.4 | 2.391 | 1.597 | 2.58 | 1.72 |
 
-The current and the charges are the `power` bench of the CI run (extracted blocks, rows `supply_current` and `supply_current_corners`): the macro's mean supply current over ten cycles, and its charge averaged over the five read cycles and the five write cycles among them. Energy is that charge times the corner's supply. The kit's smallest single-port SRAM macro gives 10.2 pJ a read and 13.5 pJ a write at typical in its Liberty, so LOURAM takes about a third of that a read and a sixth a write; the kit macro holds more bits, so this compares a cycle, not a bit. The specification binds 250 uA at typical, which is met. At ff the current is 257.4 uA, 7 uA over the project row `supply_current_corners`, which holds 250 uA at every corner; it stands in `signoff/pending`.
+The current and the charges are the `power` bench of the CI run (extracted blocks, rows `supply_current` and `supply_current_corners`) on that bench's own sequence: six pairs of cycles at 10 ns, each a write to one word read back in the next cycle, to words 0, 21, 42, 63, 16 and 37 in turn with 0101 and 1010 alternating from pair to pair, every input changing 0.2 ns after the rising edge. The current is the macro's mean over the last ten cycles, and each charge the average over the five read cycles or the five write cycles among them. Energy is that charge times the corner's supply. These are figures of that sequence, not a bound for others: no other sequence of writes and reads was run for the supply current. The kit's smallest single-port SRAM macro gives 10.2 pJ a read and 13.5 pJ a write at typical in its Liberty, so LOURAM takes about a third of that a read and a sixth a write; the kit macro holds more bits, so this compares a cycle, not a bit. The specification binds 250 uA at typical, which is met. At ff the current is 257.4 uA, 7 uA over the project row `supply_current_corners`, which holds 250 uA at every corner; it stands in `signoff/pending`.
 
 Standby current, CLK stopped (uA), from the model bench (`make model-table`, circuits of d5b16f7): 0.0240 at tt, 0.0011 at ss, 4.378 at ff, 0.0040 at sf and 1.137 at fs. The CI run's `standby` bench gave 4.59 uA at ff with the extracted blocks, against the specification's 20 uA.
 
@@ -145,7 +145,7 @@ The tile (one cell with its share of the rings) is 4.60 x 4.33 um, 1.88 times th
 
 ## Status against the specification
 
-The CI run on a clean clone of commit 6e79e38 ended SIGNOFF PASS for `signoff/lou_cell.toml`, `signoff/lou_periphery.toml` and `signoff/lou_slice.toml`, and SIGNOFF OPEN for `signoff/louram.toml`, whose one failing row is on the pending list, with the four planted faults caught. The rows of the specification:
+The CI run on a clean clone of commit 37abb60 ended SIGNOFF PASS for `signoff/lou_cell.toml`, `signoff/lou_periphery.toml` and `signoff/lou_slice.toml`, and SIGNOFF OPEN for `signoff/louram.toml`, whose one failing row is on the pending list, with the four planted faults caught. The rows of the specification:
 
 | Row | Limit | Figure | Netlist | Status |
 |---|---|---|---|---|
@@ -166,4 +166,4 @@ The CI run on a clean clone of commit 6e79e38 ended SIGNOFF PASS for `signoff/lo
 | `bist_setup`, worst of slow and fast | at least 0 ns | 5.00 ns | routed self-test | met |
 | `bist_hold`, worst of slow and fast | at least 0 ns | 0.154 ns | routed self-test | met |
 
-The project row `supply_current_corners` holds the specification's 250 uA at every corner and is missed at ff with 257.4 uA. The access at ss and 125 C splits into CLK to SAE 1.73 ns, SAE to SO 0.68 ns, SO to QLE 0.40 ns and QLE to Q 0.52 ns, against the plan's 2.9 ns aim.
+The project row `supply_current_corners`, which holds the specification's 250 uA at every corner, is the one failing row (at ff, under Supply current and energy).
