@@ -289,8 +289,8 @@ figures quoted are from the runs named in the README's results table.
      - The faults check of the CI run: ``open_rings`` in ``signoff/lou_slice.toml``
        and ``model_typical_access`` in ``signoff/louram.toml``.
    * - D1
-     - The datasheet gave access figures of commit d5b16f7, 0.5 ns short at ss and
-       125 C, and power figures without their sequence.
+     - Datasheet access figures were of commit d5b16f7, 0.5 ns short at ss and
+       125 C; power figures lacked their sequence.
      - minor
      - CI access figures; older tables carry their commit; power sequence named.
-     - The README's results table.
+     - CI run of 37abb60: ``access_slow``, ``checker``.

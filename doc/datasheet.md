@@ -62,7 +62,7 @@ Access time at every corner, one read of address 63 from the precharged idle sta
 | sf | -40 | 2.029 | 2.027 | 1.200 | 0.425 | 0.530 | 0.298 |
 | fs | 125 | 2.374 | 2.371 | 1.501 | 0.531 | 0.583 | 0.290 |
 
-A chip-level user should take 3.33 ns, the CI run's `access_slow` at ss and 125 C (extracted blocks), as the worst-case access, not the table's ss row. Its slowest read splits into CLK to SAE 1.73 ns, SAE to SO 0.68 ns, SO to QLE 0.40 ns and QLE to Q 0.52 ns (the `access` bench's stage figures), against the plan's 2.9 ns aim.
+A chip-level user should take that 3.33 ns as the worst-case access, not the table's ss row. Its slowest read splits into CLK to SAE 1.73 ns, SAE to SO 0.68 ns, SO to QLE 0.40 ns and QLE to Q 0.52 ns (the `access` bench's stage figures), against the plan's 2.9 ns aim.
 
 In the current macro QLE opens after SO at every corner, at ss at both -40 and 125 C, and in each of 30 mismatch samples, and Q holds within 1 mV in reads of the word it already holds (CI rows `qle_margin` and `sequence_held_q`, extracted blocks), so the access is CLK to SAE, then SAE through SO to QLE, then QLE to Q. The checkerboard's worst read in the CI run, over all 64 words, was 2.05 ns at tt, 3.05 ns at ss (-40 C), 1.64 ns at ff, 2.46 ns at sf and 2.71 ns at fs (bench `checker`, figure `t_access_max_ns`, extracted blocks).
 
