@@ -120,8 +120,8 @@ Every figure below comes from one run: `.ci/run` on a clean clone of commit 37ab
 (2026-12-25, empty HOME), which ran `signoff run` on `signoff/louram.toml`,
 `signoff/lou_cell.toml`, `signoff/lou_periphery.toml` and `signoff/lou_slice.toml`.
 `louram` ended SIGNOFF OPEN, its one failing row (`supply_current_corners` at ff)
-being on the pending list, and the other three ended SIGNOFF PASS. The commit after
-37abb60 changes documents only.
+being on the pending list, and the other three ended SIGNOFF PASS. The commits after
+37abb60 change documents only.
 
 In the full-macro rows every drawn block is extracted (Magic, capacitance only) at
 each instance: the slice in column 3 of every bit group, the cell tile and `lou_pre`
